@@ -1,0 +1,41 @@
+# begin-rail: build and run.
+#   make            netlist every xschem leaf into build/spice/
+#   make run        the main job: the macro at the typical corner (trim and each row's bench)
+#   make test       every test: pytest, then signoff run on each configuration in signoff/
+SHELL      := bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(CELLS:%=build/spice/%.spice)
+CONFIGS    := $(wildcard signoff/*.toml)
+PYTHON     ?= python3
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all netlist run test pytest signoff clean
+all: netlist
+netlist: $(NETLISTS)
+
+# xschem writes the top cell as a .subckt (top_is_subckt) so the netlist runs as it is.
+# undo_type memory: many xschem runs started in one second can fail without it.
+build/spice/%.spice: xschem/%.sch | build/spice/.home
+	HOME=$(CURDIR)/build/spice/.home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+build/spice/.home:
+	mkdir -p $@/.xschem
+
+run: netlist
+	$(PYTHON) benches/main_job.py
+
+pytest: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* ea_dc: the error amplifier's DC sign (design review R1): GATE must rise with INP
+* ea with its real neighbours: bias (EN high through an ls), the pass device on GATE and the
+* sense feedback on ISENSE, VOUT held at 1.2 V. INN at 0.6 V; INP swept 0.597..0.603 V.
+* gate_rise_v = GATE(INP = INN + 3 mV) - GATE(INP = INN - 3 mV): positive for the right sign,
+* and several hundred mV for a gain above 60 dB.
+.param vddc=1.2
+Vin VIN 0 {vdd}
+Vvddc VDDC 0 {vddc}
+Ren VDDC EN 2k
+Xls VIN VDDC 0 EN ENH ENBH ls
+Xb VIN 0 ENH ENBH ISNK ISRC RUN RUNB bias
+Xea VIN 0 INP INN GATE VOUT ISNK ISRC ISENSE ea
+Xp VIN GATE VOUT RUN ISENSE pass
+Vout VOUT 0 1.2
+Vinn INN 0 0.6
+Vinp INP 0 0.6
+.dc Vinp 0.597 0.603 0.0005
+.meas dc gate_lo find v(GATE) at=0.597
+.meas dc gate_hi find v(GATE) at=0.603
+.meas dc gate_rise_v param='gate_hi-gate_lo'
+.end

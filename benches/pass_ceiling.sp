@@ -1,0 +1,24 @@
+* pass_ceiling: pass current with GATE at its ceiling, VIN - 0.2 V (design review R7)
+* The pass device (RUN high, so its pull-up is off) at VOUT = 1.2 V, and the divider at
+* 1.2 V for the least current the output must carry: 10 uA of load plus the divider's own.
+* ceiling_ratio = I(pass at GATE = VIN - 0.2 V) / (10 uA + I(divider)); at most 1/3.
+.param vddc=1.2
+Vin VIN 0 {vdd}
+Vgate GATE 0 {vdd-0.2}
+Vrun RUN 0 {vdd}
+Vout VOUT 0 1.2
+Xp VIN GATE VOUT RUN ISENSE pass
+Vsense ISENSE 0 0.7
+Vdiv VOUT VOUTD 0
+Xd VOUTD 0 FB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 divider
+.op
+.control
+run
+let i_pass = -i(Vout) - i(Vdiv)
+let ceiling_ratio = i_pass / (10u + i(Vdiv))
+let i_pass_na = i_pass*1e9
+let i_div_ua = i(Vdiv)*1e6
+print i_pass_na i_div_ua ceiling_ratio
+.endc
+.end

@@ -1,0 +1,22 @@
+* psrr: supply rejection at 1 kHz, 5 mA load (a current sink: the operating point is regulated)
+* VIN carries the AC stimulus; psrr_db = -20 log10 |VOUT/VIN| at 1 kHz. Code 16, EN high.
+* vout_op_v, the operating point's output, shows that the rejection is that of a regulating loop.
+* The load is a current sink that can't pull VOUT below 0 V, iload*tanh(V/50 mV): equal to
+* iload at 1.2 V, and no false operating point with VOUT negative.
+.include ../spice/begin_rail.spice
+.include pins.spice
+.param code=16 vddc=1.2
+Vin VIN 0 dc {vdd} ac 1
+Ven EN 0 {vddc}
+Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT begin_rail
+Bload VOUT 0 I=5m*tanh(v(VOUT)/0.05)
+.control
+op
+let vout_op_v = v(VOUT)
+print vout_op_v
+ac dec 20 10 10meg
+meas ac vout_db find vdb(VOUT) at=1k
+let psrr_db = -vout_db
+print psrr_db
+.endc
+.end

@@ -1,0 +1,20 @@
+* startup: time from the enable edge until VOUT stays within 2% of its final value, 5 mA load
+* The 5 mA load is 240 Ohm (a current sink can't draw 5 mA at 0 V). EN rises at 1 us with a
+* 2 ns edge through 2 kOhm; VREF through 10 kOhm (pins.spice). Code 16. The post script
+* measures settling and overshoot from the saved VOUT (python/begin_rail/measure.py).
+.include ../spice/begin_rail.spice
+.include pins.spice
+.param code=16 vddc=1.2
+Vin VIN 0 {vdd}
+Ven en_s 0 pwl(0 0 1u 0 1.002u {vddc})
+Ren en_s EN 2k
+Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT begin_rail
+Rload VOUT 0 240
+.save v(VOUT)
+.tran 2n 20u
+.control
+run
+set wr_singlescale
+wrdata startup.dat v(VOUT)
+.endc
+.end

@@ -1,0 +1,175 @@
+"""Measurements that the benches make from simulated waveforms and sweeps.
+
+Each takes plain sequences (time, volts, frequency, complex gain) and raises MeasureError
+when its input is missing, garbled or does not hold what it measures; none returns a
+default in place of a figure.
+"""
+
+import cmath
+import math
+
+
+class MeasureError(ValueError):
+    """The input does not hold what the measurement needs."""
+
+
+def read_columns(path, columns):
+    """Rows of floats from an ngspice `wrdata` file, checked for count and number format."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: not finite: {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return rows
+
+
+def _check_wave(t, v):
+    if len(t) != len(v) or len(t) < 2:
+        raise MeasureError("a waveform needs equal time and value lists of two points or more")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise MeasureError("time does not increase")
+
+
+def value_at(t, v, when):
+    """Linear interpolation of v at time when, inside the waveform."""
+    _check_wave(t, v)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"time {when:g} lies outside the waveform ({t[0]:g} to {t[-1]:g})")
+    for k in range(1, len(t)):
+        if t[k] >= when:
+            span = t[k] - t[k - 1]
+            share = 0.0 if span == 0 else (when - t[k - 1]) / span
+            return v[k - 1] + share * (v[k] - v[k - 1])
+    return v[-1]
+
+
+def average(t, v, start, stop):
+    """Time average of v from start to stop (trapezoids on the simulator's points)."""
+    _check_wave(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} is not inside the waveform ({t[0]:g} to {t[-1]:g})")
+    points = [(start, value_at(t, v, start))] + [(a, b) for a, b in zip(t, v) if start < a < stop] + [(stop, value_at(t, v, stop))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settle_time(t, v, start, final, band):
+    """Time from start until v stays within band (a share, 0.02 for 2%) of final.
+
+    0 if it is within the band from start on. It fails when v is outside the band at the
+    waveform's last point, since it never settled there.
+    """
+    _check_wave(t, v)
+    if not final or band <= 0:
+        raise MeasureError("settling needs a non-zero final value and a positive band")
+    limit = abs(final) * band
+    if abs(v[-1] - final) > limit:
+        raise MeasureError(f"the waveform ends at {v[-1]:g}, outside {band:.1%} of {final:g}")
+    last_out = None
+    for k in range(len(t) - 1, -1, -1):
+        if t[k] < start:
+            break
+        if abs(v[k] - final) > limit:
+            last_out = k
+            break
+    if last_out is None:
+        return 0.0
+    # Interpolate the crossing into the band between the last point outside and the next.
+    k = last_out
+    edge = final + math.copysign(limit, v[k] - final)
+    share = (v[k] - edge) / (v[k] - v[k + 1]) if v[k] != v[k + 1] else 0.0
+    return t[k] + share * (t[k + 1] - t[k]) - start
+
+
+def overshoot(t, v, start, final):
+    """Largest excursion of v above final after start, in volts (0 if it never goes above)."""
+    _check_wave(t, v)
+    after = [b for a, b in zip(t, v) if a >= start]
+    if not after:
+        raise MeasureError(f"no point after {start:g}")
+    return max(0.0, max(after) - final)
+
+
+def undershoot(t, v, before, start, stop):
+    """Drop of v below its value at time before, over the window start to stop, in volts."""
+    _check_wave(t, v)
+    level = value_at(t, v, before)
+    inside = [b for a, b in zip(t, v) if start <= a <= stop]
+    if not inside:
+        raise MeasureError(f"no point between {start:g} and {stop:g}")
+    return level - min(inside)
+
+
+def time_to_fraction(t, v, start, fraction, final):
+    """Time from start until v first reaches fraction of final (rising); 0 if it already has."""
+    _check_wave(t, v)
+    if final <= 0:
+        raise MeasureError(f"final value {final:g} is not positive")
+    level = fraction * final
+    points = [(start, value_at(t, v, start))] + [(a, b) for a, b in zip(t, v) if a > start]
+    if points[0][1] >= level:
+        return 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v1 >= level:
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0) - start
+    raise MeasureError(f"never reaches {fraction:.0%} of {final:g} after {start:g}")
+
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Loop gain T by Tian's two injections at one break point, at one frequency.
+
+    Run 1 injects a 1 V series voltage (v1: the node voltage on the probe's forward side,
+    i1: the probe current); run 2 injects a 1 A current (v2, i2 likewise).
+    T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2)), positive at DC for negative feedback.
+    """
+    d = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    if d == 0 or d == 1:
+        raise MeasureError("the injections give no loop gain (degenerate data)")
+    return -1 / (1 - 1 / d)
+
+
+def phase_margins(f, gain):
+    """Phase margin in degrees at every crossing of |T| = 1, as [(frequency, margin)].
+
+    The phase is unwrapped from the lowest frequency, where T must be real and positive
+    (negative feedback), so a margin is 180 degrees plus the phase at the crossing.
+    """
+    if len(f) != len(gain) or len(f) < 2:
+        raise MeasureError("a loop gain needs equal frequency and gain lists of two points or more")
+    if any(b <= a for a, b in zip(f, f[1:])):
+        raise MeasureError("frequency does not increase")
+    if abs(gain[0]) <= 1:
+        raise MeasureError(f"the loop gain at {f[0]:g} Hz is {abs(gain[0]):.3g}, not above 1")
+    first = math.degrees(cmath.phase(gain[0]))
+    if abs(first) > 90:
+        raise MeasureError(f"the loop gain's phase at {f[0]:g} Hz is {first:.0f} degrees: positive feedback or a swapped probe")
+    phases = [first]
+    for value in gain[1:]:
+        step = math.degrees(cmath.phase(value)) - phases[-1]
+        phases.append(phases[-1] + (step + 180) % 360 - 180)
+    found = []
+    for k in range(1, len(f)):
+        a, b = abs(gain[k - 1]), abs(gain[k])
+        if (a - 1) * (b - 1) < 0 or b == 1 != a:
+            share = math.log(a) / (math.log(a) - math.log(b))
+            freq = math.exp(math.log(f[k - 1]) + share * (math.log(f[k]) - math.log(f[k - 1])))
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+            found.append((freq, 180.0 + phase))
+    if not found:
+        raise MeasureError("|T| never crosses 1 in the sweep")
+    return found

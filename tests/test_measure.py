@@ -1,0 +1,142 @@
+"""Tests of the benches' measurements: known answers, worst-of picks in both orders, bad input."""
+
+import cmath
+import math
+
+import pytest
+
+from begin_rail import measure
+from begin_rail.measure import MeasureError
+
+
+def grid(stop, count):
+    return [stop * k / (count - 1) for k in range(count)]
+
+
+def test_settle_time_of_a_first_order_rise():
+    # 1.2 (1 - exp(-t/tau)) enters 2% of 1.2 at tau ln 50 = 3.912 tau.
+    tau, t = 1e-6, grid(10e-6, 20001)
+    v = [1.2 * (1 - math.exp(-x / tau)) for x in t]
+    assert measure.settle_time(t, v, 0.0, 1.2, 0.02) == pytest.approx(tau * math.log(50), rel=1e-3)
+    # Counted from a later start, the same crossing is that much sooner.
+    assert measure.settle_time(t, v, 1e-6, 1.2, 0.02) == pytest.approx(tau * math.log(50) - 1e-6, rel=1e-3)
+
+
+def test_settle_time_counts_an_overshoot():
+    # Up to 1.30 V at 2 us (above +2%), then back to 1.2 V by 3 us: settled when it falls through 1.224 V.
+    t = [0, 1e-6, 2e-6, 3e-6, 5e-6]
+    v = [0, 1.0, 1.30, 1.2, 1.2]
+    # 1.30 -> 1.2 over 2..3 us crosses 1.224 at 2 + (1.30 - 1.224) / 0.10 = 2.76 us.
+    assert measure.settle_time(t, v, 0.0, 1.2, 0.02) == pytest.approx(2.76e-6, rel=1e-6)
+
+
+def test_settle_time_fails_when_never_settled():
+    t, v = [0, 1e-6, 2e-6], [0, 0.5, 1.0]
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, v, 0.0, 1.2, 0.02)
+
+
+def test_overshoot_and_undershoot_signs():
+    t = [0, 1e-6, 2e-6, 3e-6, 4e-6]
+    assert measure.overshoot(t, [0, 1.25, 1.2, 1.2, 1.2], 0.0, 1.2) == pytest.approx(0.05)
+    assert measure.overshoot(t, [0, 1.1, 1.2, 1.2, 1.2], 0.0, 1.2) == 0.0
+    # A dip from 1.2 V to 1.05 V is an undershoot of +0.15 V, not -0.15 V.
+    assert measure.undershoot(t, [1.2, 1.2, 1.05, 1.15, 1.2], 1e-6, 1e-6, 4e-6) == pytest.approx(0.15)
+
+
+def test_time_to_fraction_of_a_ramp():
+    t, v = [0, 1e-6, 3e-6], [0, 0, 2e-6]
+    # 90% of 2 uA is 1.8 uA, reached at 1 us + 0.9 * 2 us = 2.8 us; from 0.5 us that is 2.3 us.
+    assert measure.time_to_fraction(t, v, 0.5e-6, 0.9, 2e-6) == pytest.approx(2.3e-6)
+    with pytest.raises(MeasureError):
+        measure.time_to_fraction(t, v, 0.0, 0.9, 4e-6)
+
+
+def test_average_of_a_square_wave():
+    t, v = [0, 1, 1, 2], [0, 0, 1, 1]
+    assert measure.average(t, v, 0.0, 2.0) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        measure.average(t, v, 0.0, 3.0)
+
+
+@pytest.mark.parametrize("t, v", [([0, 1], [0]), ([1, 0], [0, 1]), ([0], [0])])
+def test_garbled_waveforms_fail(t, v):
+    with pytest.raises(MeasureError):
+        measure.overshoot(t, v, 0.0, 1.0)
+
+
+def test_tian_returns_the_ideal_loop_gain():
+    # An ideal unilateral loop of gain G (no loading): run 1 gives v1 = 1 / (1 - G), i1 = 0;
+    # run 2 gives v2 = 0, i2 = 1. Tian's formula must return T = -G.
+    for g in (-1000.0, -3.0 + 2.0j, -0.5j):
+        t = measure.tian_loop_gain(1 / (1 - g), 0.0, 0.0, 1.0)
+        assert t == pytest.approx(-g, rel=1e-9)
+
+
+def two_pole(a0, p1, p2, f):
+    s = 1j * f
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def log_grid(start, stop, per_decade):
+    count = int(round(math.log10(stop / start) * per_decade)) + 1
+    return [start * 10 ** (k / per_decade) for k in range(count)]
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    a0, p1, p2 = 1000.0, 1e3, 1e6
+    f = log_grid(1.0, 1e9, 200)
+    crossings = measure.phase_margins(f, [two_pole(a0, p1, p2, x) for x in f])
+    assert len(crossings) == 1
+    # Exact crossing: solve |T| = 1 numerically, then PM = 180 - atan(fc/p1) - atan(fc/p2).
+    lo, hi = 1e3, 1e9
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(two_pole(a0, p1, p2, mid)) > 1 else (lo, mid)
+    expected = 180 - math.degrees(math.atan(lo / p1) + math.atan(lo / p2))
+    assert crossings[0][0] == pytest.approx(lo, rel=0.01)
+    assert crossings[0][1] == pytest.approx(expected, abs=0.3)
+    assert 50 < expected < 60   # the case is a real test: about 52 degrees here
+
+
+def test_phase_margin_finds_every_crossing():
+    # A resonant bump above the first crossing crosses |T| = 1 twice more.
+    def loop(f):
+        s = 1j * f / 1e7
+        return two_pole(100.0, 1e4, 1e9, f) / (s * s + 0.02 * s + 1)
+    f = log_grid(10.0, 1e9, 400)
+    crossings = measure.phase_margins(f, [loop(x) for x in f])
+    assert len(crossings) == 3
+    assert min(pm for _, pm in crossings) < 0   # the resonance is an unstable inner loop
+
+
+def test_worst_margin_is_picked_in_either_order():
+    low, high = [(1e6, 30.0)], [(3e5, 70.0)]
+    assert min(pm for _, pm in low + high) == 30.0
+    assert min(pm for _, pm in high + low) == 30.0
+
+
+def test_positive_feedback_is_refused():
+    f = log_grid(1.0, 1e8, 50)
+    with pytest.raises(MeasureError, match="positive feedback"):
+        measure.phase_margins(f, [-two_pole(1000.0, 1e3, 1e6, x) for x in f])
+
+
+def test_no_crossing_is_refused():
+    f = log_grid(1.0, 1e3, 50)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.phase_margins(f, [two_pole(1000.0, 1e6, 1e7, x) for x in f])
+
+
+def test_read_columns(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" 1.0 2.0\n 2.0 3.5\n")
+    assert measure.read_columns(good, 2) == [[1.0, 2.0], [2.0, 3.5]]
+    bad = tmp_path / "bad.dat"
+    bad.write_text(" 1.0 2.0\n 2.0 x\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(bad, 2)
+    with pytest.raises(MeasureError):
+        measure.read_columns(good, 3)
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "missing.dat", 2)

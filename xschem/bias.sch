@@ -1,0 +1,148 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=NG}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NG}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {MN1: beta-multiplier diode, 0.5 uA; W/L 2 keeps it near weak inversion so dVgs sits on rhigh} 40 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2 l=2u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=PG}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=NG}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=NR}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
+T {MN2: K = 8 (eight fingers of MN1): dVgs = n Vt ln 8, about 60 mV across R1} 440 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R1 w=1u l=115u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=NR}
+C {lab_pin.sym} 800 30 0 0 {name=l10 lab=VSS}
+T {R1: sets 0.5 uA a branch: I = dVgs / R1; rhigh so I follows 1/R} 840 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=NG}
+C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=PG}
+C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VIN}
+C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=VIN}
+T {MP1: PMOS mirror into MN1; L 4u for output resistance and matching} 1240 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MP2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 0 {name=l15 lab=PG}
+C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=PG}
+C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=VIN}
+C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=VIN}
+T {MP2: PMOS diode of the mirror, 0.5 uA} 1640 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MP3 l=4u w=4.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l19 lab=ISRC}
+C {lab_pin.sym} 1980 0 0 0 {name=l20 lab=PG}
+C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=VIN}
+C {lab_pin.sym} 2020 0 0 0 {name=l22 lab=VIN}
+T {MP3: ISRC: 2.25 x MP2 (MP2 carries a little less than MN1: the comparator copy shares PG) = 1 uA into the NMOS diode in ea} 2040 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MN3 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 0 {name=l23 lab=ISNK}
+C {lab_pin.sym} -20 250 0 0 {name=l24 lab=NG}
+C {lab_pin.sym} 20 280 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 20 250 0 0 {name=l26 lab=VSS}
+T {MN3: ISNK: 2 x MN1 = 1 uA sunk from the PMOS diode in ea} 40 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 250 0 0 {name=MPD l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 280 0 0 {name=l27 lab=PG}
+C {lab_pin.sym} 380 250 0 0 {name=l28 lab=ENH}
+C {lab_pin.sym} 420 220 0 0 {name=l29 lab=VIN}
+C {lab_pin.sym} 420 250 0 0 {name=l30 lab=VIN}
+T {MPD: power-down: PG to VIN while ENH is low (PMOS side off)} 440 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 250 0 0 {name=MND l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 220 0 0 {name=l31 lab=NG}
+C {lab_pin.sym} 780 250 0 0 {name=l32 lab=ENBH}
+C {lab_pin.sym} 820 280 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 820 250 0 0 {name=l34 lab=VSS}
+T {MND: power-down: NG to VSS while ENBH is high (NMOS side off)} 840 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 250 0 0 {name=MS1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 280 0 0 {name=l35 lab=SA}
+C {lab_pin.sym} 1180 250 0 0 {name=l36 lab=ENBH}
+C {lab_pin.sym} 1220 220 0 0 {name=l37 lab=VIN}
+C {lab_pin.sym} 1220 250 0 0 {name=l38 lab=VIN}
+T {MS1: start-up pull-up, only while enabled; L 20u: about 1 uA, so MS4 can pull SU down} 1240 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 250 0 0 {name=MS2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 280 0 0 {name=l39 lab=SU}
+C {lab_pin.sym} 1580 250 0 0 {name=l40 lab=RUN}
+C {lab_pin.sym} 1620 220 0 0 {name=l41 lab=SA}
+C {lab_pin.sym} 1620 250 0 0 {name=l42 lab=VIN}
+T {MS2: start-up pull-up cut by RUN: no start-up current once the bias is up} 1640 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 250 0 0 {name=MS3 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 220 0 0 {name=l43 lab=PG}
+C {lab_pin.sym} 1980 250 0 0 {name=l44 lab=SU}
+C {lab_pin.sym} 2020 280 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 2020 250 0 0 {name=l46 lab=VSS}
+T {MS3: start-up injection: pulls PG down so current flows in both branches; L 20u: the kick stays a few uA even with SU at VIN} 2040 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MS4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l47 lab=SU}
+C {lab_pin.sym} -20 500 0 0 {name=l48 lab=NG}
+C {lab_pin.sym} 20 530 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 20 500 0 0 {name=l50 lab=VSS}
+T {MS4: start-up sense: once NG rises it pulls SU down and throttles the injection} 40 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MS5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=l51 lab=SU}
+C {lab_pin.sym} 380 500 0 0 {name=l52 lab=ENBH}
+C {lab_pin.sym} 420 530 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 420 500 0 0 {name=l54 lab=VSS}
+T {MS5: power-down: SU low so MS3 cannot pull PG against MPD} 440 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=MPC l=4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 530 0 0 {name=l55 lab=C}
+C {lab_pin.sym} 780 500 0 0 {name=l56 lab=PG}
+C {lab_pin.sym} 820 470 0 0 {name=l57 lab=VIN}
+C {lab_pin.sym} 820 500 0 0 {name=l58 lab=VIN}
+T {MPC: comparator: 0.75 x the PMOS branch current} 840 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=MNC l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=l59 lab=C}
+C {lab_pin.sym} 1180 500 0 0 {name=l60 lab=NG}
+C {lab_pin.sym} 1220 530 0 0 {name=l61 lab=NC}
+C {lab_pin.sym} 1220 500 0 0 {name=l62 lab=VSS}
+T {MNC: comparator replica of MN2+R1 at half scale (W/2, 2R): sinks what MN2 would at this NG; equals 0.75 I first near half the final current, is I/2 at the end} 1240 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1600 500 0 0 {name=R2 w=1u l=230u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 470 0 0 {name=l63 lab=NC}
+C {lab_pin.sym} 1600 530 0 0 {name=l64 lab=VSS}
+T {R2: replica resistor 2 x R1 (same width, twice the length)} 1640 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 500 0 0 {name=CC w=11.5u l=11.5u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2000 470 0 0 {name=l65 lab=C}
+C {lab_pin.sym} 2000 530 0 0 {name=l66 lab=VSS}
+T {CC: about 0.2 pF on C: the PMOS side leads NG at start-up, so C waits until the NMOS outputs (ISNK) have passed half} 2040 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MCD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l67 lab=C}
+C {lab_pin.sym} -20 750 0 0 {name=l68 lab=ENBH}
+C {lab_pin.sym} 20 780 0 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 20 750 0 0 {name=l70 lab=VSS}
+T {MCD: power-down: C low, so RUN low and RUNB high} 40 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 750 0 0 {name=MP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 780 0 0 {name=l71 lab=RUNB}
+C {lab_pin.sym} 380 750 0 0 {name=l72 lab=C}
+C {lab_pin.sym} 420 720 0 0 {name=l73 lab=VIN}
+C {lab_pin.sym} 420 750 0 0 {name=l74 lab=VIN}
+T {MP5: VIN-level inverter C -> RUNB} 440 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 750 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 720 0 0 {name=l75 lab=RUNB}
+C {lab_pin.sym} 780 750 0 0 {name=l76 lab=C}
+C {lab_pin.sym} 820 780 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 820 750 0 0 {name=l78 lab=VSS}
+T {MN5: VIN-level inverter C -> RUNB} 840 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MP6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 780 0 0 {name=l79 lab=RUN}
+C {lab_pin.sym} 1180 750 0 0 {name=l80 lab=RUNB}
+C {lab_pin.sym} 1220 720 0 0 {name=l81 lab=VIN}
+C {lab_pin.sym} 1220 750 0 0 {name=l82 lab=VIN}
+T {MP6: inverter RUNB -> RUN; drives the pass pull-up gate and softstart switch} 1240 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 750 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 720 0 0 {name=l83 lab=RUN}
+C {lab_pin.sym} 1580 750 0 0 {name=l84 lab=RUNB}
+C {lab_pin.sym} 1620 780 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 1620 750 0 0 {name=l86 lab=VSS}
+T {MN6: inverter RUNB -> RUN} 1640 690 0 0 0.15 0.15 {}
+T {bias: hv beta multiplier, 0.5 uA a branch on rhigh R1; ISNK and ISRC 1 uA each; all off while ENH is low.} -400 -300 0 0 0.25 0.25 {}
+T {RUN: PMOS copy (0.75 I) against a half-scale replica of MN2+R1; C rises once I passes about half its final value.} -400 -340 0 0 0.25 0.25 {}
+C {iopin.sym} -300 -100 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -300 -80 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 -60 0 0 {name=p3 lab=ENH}
+C {iopin.sym} -300 -40 0 0 {name=p4 lab=ENBH}
+C {iopin.sym} -300 -20 0 0 {name=p5 lab=ISNK}
+C {iopin.sym} -300 0 0 0 {name=p6 lab=ISRC}
+C {iopin.sym} -300 20 0 0 {name=p7 lab=RUN}
+C {iopin.sym} -300 40 0 0 {name=p8 lab=RUNB}
