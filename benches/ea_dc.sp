@@ -1,6 +1,6 @@
 * ea_dc: the error amplifier's DC sign (design review R1): GATE must rise with INP
 * ea with its real neighbours: bias (EN high through an ls), the pass device on GATE and the
-* sense feedback on ISENSE, VOUT held at 1.2 V. INN at 0.6 V; INP swept 0.597..0.603 V.
+* sense feedback on ISENSE, VOUT held at 1.2 V. INN at 0.6 V; INP swept 0.596..0.604 V.
 * gate_rise_v = GATE(INP = INN + 3 mV) - GATE(INP = INN - 3 mV): positive for the right sign,
 * and several hundred mV for a gain above 60 dB.
 .param vddc=1.2
@@ -14,7 +14,7 @@ Xp VIN GATE VOUT RUN ISENSE pass
 Vout VOUT 0 1.2
 Vinn INN 0 0.6
 Vinp INP 0 0.6
-.dc Vinp 0.597 0.603 0.0005
+.dc Vinp 0.596 0.604 0.0005
 .meas dc gate_lo find v(GATE) at=0.597
 .meas dc gate_hi find v(GATE) at=0.603
 .meas dc gate_rise_v param='gate_hi-gate_lo'

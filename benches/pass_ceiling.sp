@@ -15,7 +15,8 @@ Xd VOUTD 0 FB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 .op
 .control
 run
-let i_pass = -i(Vout) - i(Vdiv)
+* i(V) flows from + through the source: the pass current into VOUT leaves by Vout and Vdiv.
+let i_pass = i(Vout) + i(Vdiv)
 let ceiling_ratio = i_pass / (10u + i(Vdiv))
 let i_pass_na = i_pass*1e9
 let i_div_ua = i(Vdiv)*1e6

@@ -2,15 +2,19 @@
 judged over load at the row's supply and temperature.
 
 One ngspice run in pipe mode (`ngspice -p`), so every operating point below sees the same
-mismatch draw (a run keeps its draw across alterparam and reset):
-  1. At 27 C, 3.3 V, VDDC 1.2 V, 1 mA: the output at every code 0..31 (the design review's
-     monotonic check, R10). The procedure of python/begin_rail/trim.py then reads the code-16
-     output, picks a code, reads the output there and decides; those reads are the same
-     operating points as the sweep's.
-  2. The held code at the row's temperature, VIN and VDDC, at 10 uA, 100 uA, 1 mA and 5 mA
-     (current sinks, iload*tanh(V/50 mV), equal to iload at 1.2 V; DC operating points).
-Prints vout_err_pct (the worst |VOUT - 1.2 V| / 1.2 V in %), code, and the sweep's least and
-largest step. Any ngspice error, or an operating point that fell back to a transient, fails.
+mismatch draw (a run keeps its draw across alter and option commands). Each is a fresh DC
+operating point (`op`); the source CODE carries the code, and its bits drive TRIM4..TRIM0.
+  `trim_bench.py`: at 27 C, 3.3 V, VDDC 1.2 V and 1 mA, the procedure of
+     python/begin_rail/trim.py: the output at code 16, a picked code, the output there, the
+     decision. Then the held code at the row's temperature, VIN and VDDC, at 10 uA, 100 uA,
+     1 mA and 5 mA (current sinks iload*tanh(V/50 mV), equal to iload at 1.2 V, so no false
+     operating point at VOUT = 0). Prints vout_err_pct (the worst |VOUT - 1.2 V| / 1.2 V in %)
+     and the code.
+  `trim_bench.py codes`: the output at every code 0..31 at the trim point; prints the least
+     and largest step between neighbouring codes (the design review's monotonic check, R10).
+Each operating point is checked: the temperature it ran at, no ngspice error, no fallback to
+a transient operating point (which can leave the level shifters' latches undecided), and one
+value of VOUT, VIN and VDDC each, at the set supplies.
 """
 
 import os
@@ -22,21 +26,38 @@ sys.path.insert(0, "python")
 from begin_rail import trim  # noqa: E402
 from begin_rail.design import CODES, NOMINAL_CODE, TARGET  # noqa: E402
 
-LOADS = ["10u", "100u", "1m", "5m"]
-TRIM_POINT = {"temp": 27.0, "vin_v": 3.3, "vddc": 1.2, "iload": "1m"}
-BAD = re.compile(r"^\s*(error|fatal)\b|timestep too small|transient op finished|aborted|"
-                 r"gmin stepping failed|source stepping failed|no such|undefined|can't|cannot", re.I)
+LOADS = ["10u", "100u", "1m", "5m"]          # LOADSEL = 0, 1, 2, 3
+TRIM_POINT = {"temp": 27.0, "vin": 3.3, "vddc": 1.2, "loadsel": 2}   # 1 mA
+# Dynamic gmin or source stepping is a way to an operating point, not a failure; an error is,
+# and so is a transient operating point.
+BAD = re.compile(r"^\s*(error|fatal)\b|timestep too small|transient op|aborted|no such|undefined|"
+                 r"can't|cannot", re.I)
+BITS = "\n".join(
+    f"Btrim{k} trim{k}_s 0 V=v(VDDC)*(floor(v(CODE)/{2 ** k}+1e-6)-2*floor(v(CODE)/{2 ** (k + 1)}+1e-6))\n"
+    f"Rtrim{k} trim{k}_s TRIM{k} 2k" for k in range(5))
 DECK = """* trim bench deck (written by benches/trim_bench.py)
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/begin_rail.spice"
-.include "{root}/benches/pins.spice"
-.param code=16 vddc=1.2 vin_v=3.3 iload=1m
-Vin VIN 0 {{vin_v}}
-Ven EN 0 {{vddc}}
+* 1 TOhm from every node to ground: the rhigh model's inner nodes leave the first Newton
+* matrix singular, and without it ngspice falls back to transient operating points (seen at
+* -40 C and at 3.6 V). It adds at most 3.6 pA to a node, under 1e-5 of the least bias current.
+.option rshunt=1e12
+Vin VIN 0 3.3
+Vvddc VDDC 0 1.2
+* EN and TRIM4..TRIM0 from VDDC-level drivers through 2 kOhm, as the control logic drives them;
+* the bits are those of the source CODE's value.
+Ben en_s 0 V=v(VDDC)
+Ren en_s EN 2k
+Vcode CODE 0 16
+{bits}
+* 0.6 V reference with 10 kOhm of source impedance (the datasheet's largest).
+Vref vref_s 0 0.6
+Rref vref_s VREF 10k
 Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT begin_rail
-* A current sink that can't pull VOUT below 0 V (no false operating point there).
-Bload VOUT 0 I={{iload}}*tanh(v(VOUT)/0.05)
+* The load: LOADSEL 0, 1, 2, 3 picks 10 uA, 100 uA, 1 mA, 5 mA.
+Vload LOADSEL 0 {loadsel}
+Bload VOUT 0 I=pwl(v(LOADSEL), 0,10u, 1,100u, 2,1m, 3,5m)*tanh(v(VOUT)/0.05)
 .end
 """
 
@@ -44,10 +65,12 @@ Bload VOUT 0 I={{iload}}*tanh(v(VOUT)/0.05)
 class Spice:
     """ngspice in pipe mode: each call sends commands and reads up to a marker."""
 
-    def __init__(self, deck, log):
+    def __init__(self, deck, log, folder):
+        self.folder = folder
         self.log = open(log, "w")
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck], stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        cwd=folder)
         self.count = 0
 
     def send(self, commands):
@@ -59,22 +82,34 @@ class Spice:
         for line in self.process.stdout:
             self.log.write(line)
             if line.strip() == marker:
+                bad = [text for text in lines if BAD.search(text)]
+                if bad:
+                    raise RuntimeError(f"ngspice: {bad[0].strip()}")
                 return lines
             lines.append(line.rstrip("\n"))
         raise RuntimeError(f"ngspice stopped before {marker}; see the log")
 
-    def vout(self, code, temp, vin_v, vddc, iload):
-        lines = self.send([f"alterparam code={code}", f"alterparam vin_v={vin_v}", f"alterparam vddc={vddc}",
-                           f"alterparam iload={iload}", "reset", f"option temp={temp}", "op", "print v(vout)"])
-        bad = [line for line in lines if BAD.search(line)]
-        if bad:
-            raise RuntimeError(f"code {code}, {temp} C, {vin_v} V, {iload}: {bad[0].strip()}")
+    def vout(self, code, temp, vin, vddc, loadsel):
+        """VOUT at a fresh operating point; the conditions are checked in ngspice's answer."""
+        lines = self.send([f"option temp={temp}", f"alter vin dc={vin}", f"alter vvddc dc={vddc}",
+                           f"alter vcode dc={code}", f"alter vload dc={loadsel}", "op",
+                           "print v(vout) v(vin) v(vddc) v(code) v(loadsel)", "destroy all"])
         if not any(f"TEMP = {float(temp):.6f}" in line for line in lines):
             raise RuntimeError(f"code {code}: the operating point did not run at {temp} C")
-        found = [float(m[1]) for m in (re.match(r"\s*v\(vout\)\s*=\s*(\S+)", line) for line in lines) if m]
-        if len(found) != 1:
-            raise RuntimeError(f"code {code}, {temp} C, {vin_v} V, {iload}: no single v(vout) in the output")
-        return found[0]
+        found = {}
+        for line in lines:
+            match = re.match(r"\s*v\((\w+)\)\s*=\s*(\S+)\s*$", line)
+            if match:
+                if match[1] in found:
+                    raise RuntimeError(f"code {code}: v({match[1]}) printed twice")
+                found[match[1]] = float(match[2])
+        want = {"vin": vin, "vddc": vddc, "code": code, "loadsel": loadsel}
+        for name, value in want.items():
+            if name not in found or abs(found[name] - value) > 1e-6:
+                raise RuntimeError(f"code {code}: v({name}) is {found.get(name)}, not {value}")
+        if "vout" not in found:
+            raise RuntimeError(f"code {code}: no v(vout) in ngspice's answer")
+        return found["vout"]
 
     def close(self):
         self.process.stdin.write("quit\n")
@@ -83,35 +118,43 @@ class Spice:
         self.log.close()
 
 
-def main():
+def main(args):
     folder = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as out:
-        out.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd()))
-    spice = Spice(deck, os.path.join(folder, "trim_ngspice.log"))
+        out.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                              root=os.getcwd(), bits=BITS, loadsel=TRIM_POINT["loadsel"]))
+    spice = Spice(deck, os.path.join(folder, "trim_ngspice.log"), folder)
     try:
-        sweep = [spice.vout(code, **TRIM_POINT) for code in range(CODES)]
-        action, code = trim.decide({NOMINAL_CODE: sweep[NOMINAL_CODE]})
+        if args == ["codes"]:
+            by_code = [spice.vout(code, **TRIM_POINT) for code in range(CODES)]
+            steps = [(b - a) * 1e3 for a, b in zip(by_code, by_code[1:])]
+            print(f"vout_code0_v = {by_code[0]:.6f}")
+            print(f"vout_code31_v = {by_code[-1]:.6f}")
+            print(f"code_step_min_mv = {min(steps):.4f}")
+            print(f"code_step_max_mv = {max(steps):.4f}")
+            return
+        measured = {NOMINAL_CODE: spice.vout(NOMINAL_CODE, **TRIM_POINT)}
+        action, code = trim.decide(measured)
         if action == "measure":
-            action, code = trim.decide({NOMINAL_CODE: sweep[NOMINAL_CODE], code: sweep[code]})
-        row = {"temp": float(os.environ["SIGNOFF_TEMP"]), "vin_v": float(os.environ["SIGNOFF_VDD"]),
+            measured[code] = spice.vout(code, **TRIM_POINT)
+            action, code = trim.decide(measured)
+        row = {"temp": float(os.environ["SIGNOFF_TEMP"]), "vin": float(os.environ["SIGNOFF_VDD"]),
                "vddc": float(os.environ["SIGNOFF_VDDC"])}
-        held = {load: spice.vout(code, iload=load, **row) for load in LOADS}
+        held = [spice.vout(code, loadsel=loadsel, **row) for loadsel in range(len(LOADS))]
     finally:
         spice.close()
-    steps = [(b - a) * 1e3 for a, b in zip(sweep, sweep[1:])]
-    print(f"vout16_v = {sweep[NOMINAL_CODE]:.6f}")
+    print(f"vout16_v = {measured[NOMINAL_CODE]:.6f}")
     print(f"code = {code}")
-    print(f"vout_trim_point_v = {sweep[code]:.6f}")
-    print(f"code_step_min_mv = {min(steps):.4f}")
-    print(f"code_step_max_mv = {max(steps):.4f}")
-    for load, volts in held.items():
+    for load, volts in zip(LOADS, held):
         print(f"vout_{load}_v = {volts:.6f}")
-    print(f"vout_err_pct = {max(abs(v - TARGET) for v in held.values()) / TARGET * 100:.4f}")
+    print(f"vout_err_pct = {max(abs(v - TARGET) for v in held) / TARGET * 100:.4f}")
 
 
 try:
-    main()
+    if sys.argv[1:] not in ([], ["codes"]):
+        raise ValueError(f"usage: trim_bench.py [codes], not {sys.argv[1:]}")
+    main(sys.argv[1:])
 except (RuntimeError, trim.TrimError, KeyError, ValueError) as error:
     print(f"Error: trim bench: {error}")
     sys.exit(1)
