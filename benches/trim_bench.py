@@ -2,8 +2,9 @@
 judged over load at the row's supply and temperature.
 
 One ngspice run in pipe mode (`ngspice -p`), so every operating point below sees the same
-mismatch draw (a run keeps its draw across alter and option commands). Each is a fresh DC
-operating point (`op`); the source CODE carries the code, and its bits drive TRIM4..TRIM0.
+mismatch draw (a run keeps its draw across alter and option commands). At 27 C each is a fresh
+DC operating point (`op`); at another temperature, the end of a DC sweep of the temperature
+from 27 C (see Spice.vout). The source CODE carries the code; its bits drive TRIM4..TRIM0.
   `trim_bench.py`: at 27 C, 3.3 V, VDDC 1.2 V and 1 mA, the procedure of
      python/begin_rail/trim.py: the output at code 16, a picked code, the output there, the
      decision. Then the held code at the row's temperature, VIN and VDDC, at 10 uA, 100 uA,
@@ -12,9 +13,11 @@ operating point (`op`); the source CODE carries the code, and its bits drive TRI
      and the code.
   `trim_bench.py codes`: the output at every code 0..31 at the trim point; prints the least
      and largest step between neighbouring codes (the design review's monotonic check, R10).
-Each operating point is checked: the temperature it ran at, no ngspice error, no fallback to
-a transient operating point (which can leave the level shifters' latches undecided), and one
-value of VOUT, VIN and VDDC each, at the set supplies.
+Each operating point is checked: the temperature it ran at (a B-source reads `temper`), no
+ngspice error, one value of VOUT, VIN and VDDC each, at the set supplies, and every latch
+decided: the six level shifters' outputs and RUN/RUNB each within 10% of VIN of the rail
+that EN and the code ask for. (Where Newton and gmin stepping fail, ngspice falls back to a transient operating point,
+which can leave a latch undecided; this check catches that.)
 """
 
 import os
@@ -22,16 +25,30 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, "python")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 from begin_rail import trim  # noqa: E402
 from begin_rail.design import CODES, NOMINAL_CODE, TARGET  # noqa: E402
 
 LOADS = ["10u", "100u", "1m", "5m"]          # LOADSEL = 0, 1, 2, 3
 TRIM_POINT = {"temp": 27.0, "vin": 3.3, "vddc": 1.2, "loadsel": 2}   # 1 mA
-# Dynamic gmin or source stepping is a way to an operating point, not a failure; an error is,
-# and so is a transient operating point.
-BAD = re.compile(r"^\s*(error|fatal)\b|timestep too small|transient op|aborted|no such|undefined|"
+SWEEP_STEPS = 10                             # temperature steps from 27 C to a row's temperature
+# Gmin or source stepping and a transient operating point are ways to an operating point, not
+# failures (the latch check below judges the answer); an error or a failed step is.
+BAD = re.compile(r"^\s*(error|fatal)\b|timestep too small|transient op failed|aborted|no such|undefined|"
                  r"can't|cannot", re.I)
+
+
+# Latch outputs inside the macro (level shifters, bias RUN), each with its wanted level: True
+# for VIN, False for 0 V, from the code's bits (EN is always high here).
+def latches(code):
+    wanted = {"enh": True, "enbh": False, "run": True, "runb": False}
+    for k in range(5):
+        bit = bool(code >> k & 1)
+        wanted[f"d{k}"], wanted[f"db{k}"] = bit, not bit
+    return wanted
+
+
+
 BITS = "\n".join(
     f"Btrim{k} trim{k}_s 0 V=v(VDDC)*(floor(v(CODE)/{2 ** k}+1e-6)-2*floor(v(CODE)/{2 ** (k + 1)}+1e-6))\n"
     f"Rtrim{k} trim{k}_s TRIM{k} 2k" for k in range(5))
@@ -57,6 +74,8 @@ Rref vref_s VREF 10k
 Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT begin_rail
 * The load: LOADSEL 0, 1, 2, 3 picks 10 uA, 100 uA, 1 mA, 5 mA.
 Vload LOADSEL 0 {loadsel}
+* The simulator's temperature, read beside each point.
+Btemp TSENSE 0 V=temper
 Bload VOUT 0 I=pwl(v(LOADSEL), 0,10u, 1,100u, 2,1m, 3,5m)*tanh(v(VOUT)/0.05)
 .end
 """
@@ -90,32 +109,60 @@ class Spice:
         raise RuntimeError(f"ngspice stopped before {marker}; see the log")
 
     def vout(self, code, temp, vin, vddc, loadsel):
-        """VOUT at a fresh operating point; the conditions are checked in ngspice's answer."""
-        lines = self.send([f"option temp={temp}", f"alter vin dc={vin}", f"alter vvddc dc={vddc}",
-                           f"alter vcode dc={code}", f"alter vload dc={loadsel}", "op",
-                           "print v(vout) v(vin) v(vddc) v(code) v(loadsel)", "destroy all"])
-        if not any(f"TEMP = {float(temp):.6f}" in line for line in lines):
-            raise RuntimeError(f"code {code}: the operating point did not run at {temp} C")
-        found = {}
-        for line in lines:
-            match = re.match(r"\s*v\((\w+)\)\s*=\s*(\S+)\s*$", line)
-            if match:
-                if match[1] in found:
-                    raise RuntimeError(f"code {code}: v({match[1]}) printed twice")
-                found[match[1]] = float(match[2])
-        want = {"vin": vin, "vddc": vddc, "code": code, "loadsel": loadsel}
-        for name, value in want.items():
-            if name not in found or abs(found[name] - value) > 1e-6:
-                raise RuntimeError(f"code {code}: v({name}) is {found.get(name)}, not {value}")
-        if "vout" not in found:
-            raise RuntimeError(f"code {code}: no v(vout) in ngspice's answer")
-        return found["vout"]
+        """VOUT at an operating point; the conditions and the latches are checked in ngspice's answer.
+
+        At 27 C a fresh `op`. At another temperature a DC sweep of the temperature from 27 C in
+        SWEEP_STEPS steps, read at its last point: its first point is a fresh operating point at
+        27 C, and each later one starts from its neighbour (a fresh one at -40 C can fail)."""
+        nets = ["vout", "vin", "vddc", "code", "loadsel", "tsense"] + [f"xdut.xcore.{net}" for net in latches(code)]
+        setup = [f"option temp={TRIM_POINT['temp']}", f"alter vin dc={vin}", f"alter vvddc dc={vddc}",
+                 f"alter vcode dc={code}", f"alter vload dc={loadsel}"]
+        if temp == TRIM_POINT["temp"]:
+            analysis, index = ["op"], ""
+        else:
+            step = (temp - TRIM_POINT["temp"]) / SWEEP_STEPS
+            analysis, index = [f"dc temp {TRIM_POINT['temp']} {temp} {step:.6g}"], f"[{SWEEP_STEPS}]"
+        lines = self.send(setup + analysis + ["print " + " ".join(f"v({net}){index}" for net in nets), "destroy all"])
+        return read_answer(lines, code, temp, vin, vddc, loadsel)
 
     def close(self):
         self.process.stdin.write("quit\n")
         self.process.stdin.close()
         self.process.wait()
         self.log.close()
+
+
+def read_answer(lines, code, temp, vin, vddc, loadsel):
+    """VOUT from ngspice's printed answer (`v(NET) = VALUE` or `v(NET)[N] = VALUE` lines), after
+    checking the conditions it ran at and that every latch is decided."""
+    found = {}
+    for line in lines:
+        match = re.match(r"\s*v\((?:xdut\.xcore\.)?(\w+)\)(?:\[\d+\])?\s*=\s*(\S+)\s*$", line)
+        if match:
+            if match[1] in found:
+                raise RuntimeError(f"code {code}: v({match[1]}) printed twice")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise RuntimeError(f"code {code}: v({match[1]}) = {match[2]!r} is no number") from None
+    want = {"vin": vin, "vddc": vddc, "code": code, "loadsel": loadsel, "tsense": temp}
+    for name, value in want.items():
+        if name not in found or abs(found[name] - value) > 1e-6:
+            raise RuntimeError(f"code {code}: v({name}) is {found.get(name)}, not {value}")
+    if "vout" not in found:
+        raise RuntimeError(f"code {code}: no v(vout) in ngspice's answer")
+    for net, high in latches(code).items():
+        if net not in found or abs(found[net] - (vin if high else 0.0)) > 0.1 * vin:
+            raise RuntimeError(f"code {code}, {temp} C, {vin} V: latch output {net} is {found.get(net)} V, "
+                               f"not decided {'high' if high else 'low'}")
+    return found["vout"]
+
+
+def error_pct(volts):
+    """The worst |VOUT - 1.2 V| over the loads, in % of 1.2 V."""
+    if not volts:
+        raise RuntimeError("no output to judge")
+    return max(abs(v - TARGET) for v in volts) / TARGET * 100
 
 
 def main(args):
@@ -148,13 +195,14 @@ def main(args):
     print(f"code = {code}")
     for load, volts in zip(LOADS, held):
         print(f"vout_{load}_v = {volts:.6f}")
-    print(f"vout_err_pct = {max(abs(v - TARGET) for v in held) / TARGET * 100:.4f}")
+    print(f"vout_err_pct = {error_pct(held):.4f}")
 
 
-try:
-    if sys.argv[1:] not in ([], ["codes"]):
-        raise ValueError(f"usage: trim_bench.py [codes], not {sys.argv[1:]}")
-    main(sys.argv[1:])
-except (RuntimeError, trim.TrimError, KeyError, ValueError) as error:
-    print(f"Error: trim bench: {error}")
-    sys.exit(1)
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:] not in ([], ["codes"]):
+            raise ValueError(f"usage: trim_bench.py [codes], not {sys.argv[1:]}")
+        main(sys.argv[1:])
+    except (RuntimeError, trim.TrimError, KeyError, ValueError) as error:
+        print(f"Error: trim bench: {error}")
+        sys.exit(1)

@@ -1,0 +1,45 @@
+"""The main job: the whole macro at the typical corner, every bench of signoff/begin_rail.toml
+once (trim with its supply and temperature points), as `signoff sim ... --corner tt
+--samples 0` runs it, several at a time. Prints each row's verdict line as signoff gives it;
+exits non-zero if a bench could not run. A look at the design, not a sign-off: `make test`
+runs `signoff run`, whose last line alone signs off.
+"""
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+import tomllib
+
+CONFIG = "signoff/begin_rail.toml"
+
+
+def run(bench):
+    log = os.path.join("build", "main_job", f"{bench}.log")
+    with open(log, "w") as out:
+        code = subprocess.call(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
+                               stdout=out, stderr=subprocess.STDOUT)
+    return bench, code, open(log).read().splitlines(), log
+
+
+def main():
+    with open(CONFIG, "rb") as config:
+        benches = [bench["name"] for bench in tomllib.load(config)["bench"]]
+    os.makedirs(os.path.join("build", "main_job"), exist_ok=True)
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        for bench, code, lines, log in pool.map(run, benches):
+            print(f"== {bench}")
+            rows = [line for line in lines if line.startswith("row ")]
+            print("\n".join(rows) if rows else f"(no row line; see {log})")
+            if code != 0:
+                failed.append(bench)
+                print(f"!! signoff sim {bench} exited with {code}; see {log}")
+    if failed:
+        print(f"main job: {len(failed)} bench(es) could not run: {' '.join(failed)}")
+        return 1
+    print(f"main job: {len(benches)} benches ran at tt (schematic); not a sign-off")
+    return 0
+
+
+sys.exit(main())
