@@ -8,6 +8,10 @@
 * 0 V sources read the bias output current (ISRC into ea). The post script gives
 * t_start_us, the longer of A (from the edge to 90% of the final current) and B (from the
 * end of the ramp to 90%, 0 if already there), and vout_ramp_max_v.
+* 1 TOhm from every node to ground (ngspice rshunt): the rhigh model's inner nodes leave the
+* first Newton matrix singular, and without it ngspice falls back to transient operating points
+* at -40 C and 125 C. It adds at most 3.6 pA to a node.
+.option rshunt=1e12
 .include ../spice/begin_rail.spice
 .include pins.spice
 .param code=16 vddc=1.2

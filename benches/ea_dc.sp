@@ -3,6 +3,10 @@
 * sense feedback on ISENSE, VOUT held at 1.2 V. INN at 0.6 V; INP swept 0.596..0.604 V.
 * gate_rise_v = GATE(INP = INN + 3 mV) - GATE(INP = INN - 3 mV): positive for the right sign,
 * and several hundred mV for a gain above 60 dB.
+* 1 TOhm from every node to ground (ngspice rshunt): the rhigh model's inner nodes leave the
+* first Newton matrix singular, and without it ngspice falls back to transient operating points
+* at -40 C and 125 C. It adds at most 3.6 pA to a node.
+.option rshunt=1e12
 .param vddc=1.2
 Vin VIN 0 {vdd}
 Vvddc VDDC 0 {vddc}

@@ -1,7 +1,7 @@
 """The main job: the whole macro at the typical corner, every bench of signoff/begin_rail.toml
 once (trim with its supply and temperature points), as `signoff sim ... --corner tt
---samples 0` runs it, several at a time. Prints each row's verdict line as signoff gives it;
-exits non-zero if a bench could not run. A look at the design, not a sign-off: `make test`
+--samples 0 -j 1` runs it, one bench a core. Prints each row's verdict line as signoff gives it
+(met or missed); exits non-zero if a bench could not run: no row line, or a row "not measured". A look at the design, not a sign-off: `make test`
 runs `signoff run`, whose last line alone signs off.
 """
 
@@ -17,7 +17,7 @@ CONFIG = "signoff/begin_rail.toml"
 def run(bench):
     log = os.path.join("build", "main_job", f"{bench}.log")
     with open(log, "w") as out:
-        code = subprocess.call(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
+        code = subprocess.call(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "-j", "1"],
                                stdout=out, stderr=subprocess.STDOUT)
     return bench, code, open(log).read().splitlines(), log
 
@@ -32,9 +32,9 @@ def main():
             print(f"== {bench}")
             rows = [line for line in lines if line.startswith("row ")]
             print("\n".join(rows) if rows else f"(no row line; see {log})")
-            if code != 0:
+            if not rows or any(", not measured:" in row for row in rows):
                 failed.append(bench)
-                print(f"!! signoff sim {bench} exited with {code}; see {log}")
+                print(f"!! {bench} could not run (signoff sim exited with {code}); see {log}")
     if failed:
         print(f"main job: {len(failed)} bench(es) could not run: {' '.join(failed)}")
         return 1

@@ -3,6 +3,10 @@
 * vout_op_v, the operating point's output, shows that the rejection is that of a regulating loop.
 * The load is a current sink that can't pull VOUT below 0 V, iload*tanh(V/50 mV): equal to
 * iload at 1.2 V, and no false operating point with VOUT negative.
+* 1 TOhm from every node to ground (ngspice rshunt): the rhigh model's inner nodes leave the
+* first Newton matrix singular, and without it ngspice falls back to transient operating points
+* at -40 C and 125 C. It adds at most 3.6 pA to a node.
+.option rshunt=1e12
 .include ../spice/begin_rail.spice
 .include pins.spice
 .param code=16 vddc=1.2
