@@ -131,33 +131,33 @@ C {lab_pin.sym} 1420 630 0 0 {name=l1403 lab=X2}
 C {lab_pin.sym} 1420 600 0 0 {name=l1404 lab=VSS}
 T {MNC2 40/1: output cascode = Ahuja current buffer; W/L 40 keeps 4.5 uA (x1.7 at 5 mA) near weak inversion, gm_c ~0.11 mS (0.17 at 5 mA); its pole gm_c/CC must sit above the inner crossover} 1460 580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPL1 l=6u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPL1 l=6u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l1501 lab=VIN}
 C {lab_pin.sym} 2080 0 0 0 {name=l1502 lab=Y1}
 C {lab_pin.sym} 2120 30 0 0 {name=l1503 lab=Z1}
 C {lab_pin.sym} 2120 0 0 0 {name=l1504 lab=VIN}
-T {MPL1 24/6: load 4.5 uA (sink 6 less input 1.5), long channel, strong inversion, low Vdsat for the GATE ceiling} 2160 -20 0 0 0.2 0.2 {}
+T {MPL1 48/6: load 4.5 uA (sink 6 less input 1.5), long channel, strong inversion; W 48 for a low Vdsat, so GATE still reaches its ceiling at 10 uA, 125 C, 3.6 V (24/6 left 7 mV of load error there)} 2160 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MPL2 l=6u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MPL2 l=6u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l1601 lab=VIN}
 C {lab_pin.sym} 2080 200 0 0 {name=l1602 lab=Y1}
 C {lab_pin.sym} 2120 230 0 0 {name=l1603 lab=Z2}
 C {lab_pin.sym} 2120 200 0 0 {name=l1604 lab=VIN}
-T {MPL2 24/6: load, matched to MPL1} 2160 180 0 0 0.2 0.2 {}
+T {MPL2 48/6: load, matched to MPL1} 2160 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=MPC1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=MPC1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 0 {name=l1701 lab=Z1}
 C {lab_pin.sym} 2080 400 0 0 {name=l1702 lab=VBP}
 C {lab_pin.sym} 2120 430 0 0 {name=l1703 lab=Y1}
 C {lab_pin.sym} 2120 400 0 0 {name=l1704 lab=VIN}
-T {MPC1 20/1: PMOS cascode of the wide-swing mirror (load gates on Y1)} 2160 380 0 0 0.2 0.2 {}
+T {MPC1 40/1: PMOS cascode of the wide-swing mirror (load gates on Y1); W 40 for Vdsat at 4.5 uA} 2160 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MPC2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MPC2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l1801 lab=Z2}
 C {lab_pin.sym} 2080 600 0 0 {name=l1802 lab=VBP}
 C {lab_pin.sym} 2120 630 0 0 {name=l1803 lab=GATE}
 C {lab_pin.sym} 2120 600 0 0 {name=l1804 lab=VIN}
-T {MPC2 20/1: output PMOS cascode; wide for a GATE ceiling near VIN-0.2 V} 2160 580 0 0 0.2 0.2 {}
+T {MPC2 40/1: output PMOS cascode; wide for a GATE ceiling near VIN-0.2 V at 4.5 uA} 2160 580 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MPNB l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l1901 lab=VIN}
