@@ -1,8 +1,9 @@
 """The main job: the whole macro at the typical corner, every bench of signoff/begin_rail.toml
 once (trim with its supply and temperature points), as `signoff sim ... --corner tt
---samples 0 -j 1` runs it, one bench a core. Prints each row's verdict line as signoff gives it
-(met or missed); exits non-zero if a bench could not run: no row line, or a row "not measured". A look at the design, not a sign-off: `make test`
-runs `signoff run`, whose last line alone signs off.
+--samples 0 -j 1` runs it, one bench a core. Prints each row's verdict line as signoff gives
+it (met or missed); exits non-zero if a bench could not run: no row line, or a row "not
+measured". A look at the design, not a sign-off: `make test` runs `signoff run`, whose last
+line alone signs off.
 """
 
 import concurrent.futures
