@@ -7,7 +7,10 @@
 *    rise above 1.224 V while nothing but the bias and RUN hold GATE.
 * 0 V sources read the bias output current (ISRC into ea). The post script gives
 * t_start_us, the longer of A (from the edge to 90% of the final current) and B (from the
-* end of the ramp to 90%, 0 if already there), and vout_ramp_max_v.
+* end of the ramp to 90%, 0 if already there), and vout_ramp_max_v. From B it also prints
+* vin_run_v, the supply at which RUN first reaches half of VIN once VIN has passed 1 V: the
+* bias cell's supply lockout, which must hold RUN until ea can regulate and release it well
+* below 2.7 V.
 .include ../spice/begin_rail.spice
 .include pins.spice
 .param code=16 vddc=1.2
@@ -37,11 +40,11 @@ Vinc VINC 0 pwl(0 0 100u {vdd})
 Renc VDDC ENC 2k
 Xdut VINC 0 VDDC ENC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUTC begin_rail
 Rloadc VOUTC 0 120k
-.save i(Vma) i(Vmb) v(VOUTC) v(RUNA)
+.save i(Vma) i(Vmb) v(VOUTC) v(RUNA) v(VINB) v(RUNB_)
 .tran 10n 120u
 .control
 run
 set wr_singlescale
-wrdata bias_start.dat i(Vma) i(Vmb) v(VOUTC) v(RUNA)
+wrdata bias_start.dat i(Vma) i(Vmb) v(VOUTC) v(RUNA) v(VINB) v(RUNB_)
 .endc
 .end

@@ -64,10 +64,10 @@ C {lab_pin.sym} 1220 250 0 0 {name=l38 lab=VIN}
 T {MS1: start-up pull-up, only while enabled; L 20u: about 1 uA, so MS4 can pull SU down} 1240 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 250 0 0 {name=MS2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 280 0 0 {name=l39 lab=SU}
-C {lab_pin.sym} 1580 250 0 0 {name=l40 lab=RUN}
+C {lab_pin.sym} 1580 250 0 0 {name=l40 lab=C}
 C {lab_pin.sym} 1620 220 0 0 {name=l41 lab=SA}
 C {lab_pin.sym} 1620 250 0 0 {name=l42 lab=VIN}
-T {MS2: start-up pull-up cut by RUN: no start-up current once the bias is up} 1640 190 0 0 0.15 0.15 {}
+T {MS2: start-up pull-up cut by C (current up), not RUN: RUN may wait on the supply, and the kick must not run on} 1640 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 250 0 0 {name=MS3 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 0 {name=l43 lab=PG}
 C {lab_pin.sym} 1980 250 0 0 {name=l44 lab=SU}
@@ -117,19 +117,19 @@ C {lab_pin.sym} 420 780 0 0 {name=l71 lab=RUNB}
 C {lab_pin.sym} 380 750 0 0 {name=l72 lab=C}
 C {lab_pin.sym} 420 720 0 0 {name=l73 lab=VIN}
 C {lab_pin.sym} 420 750 0 0 {name=l74 lab=VIN}
-T {MP5: VIN-level inverter C -> RUNB} 440 690 0 0 0.15 0.15 {}
+T {MP5: NAND C,V -> RUNB: RUNB high while the current is not up} 440 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 750 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 720 0 0 {name=l75 lab=RUNB}
 C {lab_pin.sym} 780 750 0 0 {name=l76 lab=C}
-C {lab_pin.sym} 820 780 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 820 780 0 0 {name=l77 lab=N5}
 C {lab_pin.sym} 820 750 0 0 {name=l78 lab=VSS}
-T {MN5: VIN-level inverter C -> RUNB} 840 690 0 0 0.15 0.15 {}
+T {MN5: NAND C,V -> RUNB, in series with MNV; C swings rail to rail, so the series pair needs no extra width} 840 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MP6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 780 0 0 {name=l79 lab=RUN}
 C {lab_pin.sym} 1180 750 0 0 {name=l80 lab=RUNB}
 C {lab_pin.sym} 1220 720 0 0 {name=l81 lab=VIN}
 C {lab_pin.sym} 1220 750 0 0 {name=l82 lab=VIN}
-T {MP6: inverter RUNB -> RUN; drives the pass pull-up gate and softstart switch} 1240 690 0 0 0.15 0.15 {}
+T {MP6: inverter RUNB -> RUN; drives the pass pull-up gate, the softstart switch and MSH} 1240 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 750 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 720 0 0 {name=l83 lab=RUN}
 C {lab_pin.sym} 1580 750 0 0 {name=l84 lab=RUNB}
@@ -137,7 +137,9 @@ C {lab_pin.sym} 1620 780 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1620 750 0 0 {name=l86 lab=VSS}
 T {MN6: inverter RUNB -> RUN} 1640 690 0 0 0.15 0.15 {}
 T {bias: hv beta multiplier, 0.5 uA a branch on rhigh R1; ISNK and ISRC 1 uA each; all off while ENH is low.} -400 -300 0 0 0.25 0.25 {}
-T {RUN: PMOS copy (0.75 I) against a half-scale replica of MN2+R1; C rises once I passes about half its final value.} -400 -340 0 0 0.25 0.25 {}
+T {RUN = C and V. C: PMOS copy (0.75 I) against a half-scale replica of MN2+R1; C rises once I passes about half its final value.} -400 -340 0 0 0.25 0.25 {}
+T {V: supply lockout. V rises once VIN > Vsg(MU1) + I*RU (the stack current overtakes MNR, both set by the bias), about 1.5 V at ss_cold, 1.7 V tt, 2.16 V ff_hot (schematic);} -400 -380 0 0 0.25 0.25 {}
+T {It rises with temperature, where the pass leaks most: at ff_hot, RUN let go at 1.5 V still let VOUT reach 1.209 V, at 1.7 V 1.203 V (design review R5).} -400 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -80 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -60 0 0 {name=p3 lab=ENH}
@@ -146,3 +148,61 @@ C {iopin.sym} -300 -20 0 0 {name=p5 lab=ISNK}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=ISRC}
 C {iopin.sym} -300 20 0 0 {name=p7 lab=RUN}
 C {iopin.sym} -300 40 0 0 {name=p8 lab=RUNB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MPV l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 0 {name=l87 lab=RUNB}
+C {lab_pin.sym} 1180 1000 0 0 {name=l88 lab=V}
+C {lab_pin.sym} 1220 970 0 0 {name=l89 lab=VIN}
+C {lab_pin.sym} 1220 1000 0 0 {name=l90 lab=VIN}
+T {MPV: NAND C,V -> RUNB: RUNB high while the supply is low; as MP5} 1240 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=MNV l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l91 lab=N5}
+C {lab_pin.sym} 1580 1000 0 0 {name=l92 lab=V}
+C {lab_pin.sym} 1620 1030 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 1620 1000 0 0 {name=l94 lab=VSS}
+T {MNV: NAND C,V -> RUNB, in series with MN5; as MN5} 1640 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1000 0 0 {name=MU1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1030 0 0 {name=l95 lab=UB}
+C {lab_pin.sym} 1980 1000 0 0 {name=l96 lab=UB}
+C {lab_pin.sym} 2020 970 0 0 {name=l97 lab=VIN}
+C {lab_pin.sym} 2020 1000 0 0 {name=l98 lab=VIN}
+T {MU1: lockout stack, PMOS diode; about 0.25 uA at the trip, near moderate inversion, so its Vsg stays 0.87 to 0.95 V over the corners; L 4u to match MV} 2040 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 1250 0 0 {name=RU w=0.5u l=1050u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1220 0 0 {name=l99 lab=UB}
+C {lab_pin.sym} 0 1280 0 0 {name=l100 lab=UC}
+T {RU: 2.9 MOhm (2100 squares, 18 x R1): I*RU is 0.56 V at ss_cold, 0.77 V tt, 1.17 V ff_hot; I = dVgs/R1, so the ratio RU/R1 cancels the rhigh corner and the term rises with T} 40 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1250 0 0 {name=MUL l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1220 0 0 {name=l101 lab=UC}
+C {lab_pin.sym} 380 1250 0 0 {name=l102 lab=NG}
+C {lab_pin.sym} 420 1280 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 420 1250 0 0 {name=l104 lab=VSS}
+T {MUL: stack limit, a copy of MN1 (2 x MNR): the stack draws at most about 0.5 uA (1 uA ff_hot) above the trip; off with NG at VSS in power-down, so no switch of its own} 440 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1250 0 0 {name=MV l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1280 0 0 {name=l105 lab=V}
+C {lab_pin.sym} 780 1250 0 0 {name=l106 lab=UB}
+C {lab_pin.sym} 820 1220 0 0 {name=l107 lab=VIN}
+C {lab_pin.sym} 820 1250 0 0 {name=l108 lab=VIN}
+T {MV: copy of the stack current onto V (1:1 with MU1)} 840 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1250 0 0 {name=MNR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1220 0 0 {name=l109 lab=V}
+C {lab_pin.sym} 1180 1250 0 0 {name=l110 lab=NG}
+C {lab_pin.sym} 1220 1280 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 1220 1250 0 0 {name=l112 lab=VSS}
+T {MNR: lockout reference, half of MN1: V rises when the stack carries half its limit} 1240 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1250 0 0 {name=MNH l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1220 0 0 {name=l113 lab=V}
+C {lab_pin.sym} 1580 1250 0 0 {name=l114 lab=NG}
+C {lab_pin.sym} 1620 1280 0 0 {name=l115 lab=VH}
+C {lab_pin.sym} 1620 1250 0 0 {name=l116 lab=VSS}
+T {MNH: hysteresis, 1/8 of MNR while RUN is low: about 0.1 V between rising and falling trip} 1640 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1250 0 0 {name=MSH l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1220 0 0 {name=l117 lab=VH}
+C {lab_pin.sym} 1980 1250 0 0 {name=l118 lab=RUNB}
+C {lab_pin.sym} 2020 1280 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 2020 1250 0 0 {name=l120 lab=VSS}
+T {MSH: switches MNH in while RUNB is high (RUN low)} 2040 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MVD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l121 lab=V}
+C {lab_pin.sym} -20 1500 0 0 {name=l122 lab=ENBH}
+C {lab_pin.sym} 20 1530 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 20 1500 0 0 {name=l124 lab=VSS}
+T {MVD: power-down: V low, no floating gate on MPV and MNV} 40 1440 0 0 0.15 0.15 {}
