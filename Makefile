@@ -15,10 +15,11 @@ export PYTHONPATH := $(CURDIR)/python
 all: netlist
 netlist: $(NETLISTS)
 
+# PDK names the kit for the kit's xschemrc (the machine may set another).
 # xschem writes the top cell as a .subckt (top_is_subckt) so the netlist runs as it is.
 # undo_type memory: many xschem runs started in one second can fail without it.
 build/spice/%.spice: xschem/%.sch | build/spice/.home
-	HOME=$(CURDIR)/build/spice/.home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(CURDIR)/build/spice/.home PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
