@@ -34,8 +34,25 @@ and the fix. Newest last.
     the trim deck (at most 3.6 pA a node), the procedure's few operating points inside one
     run, and the 32-code monotonic sweep as its own bench (`trim_codes`).
 11. **Inner Ahuja loop poorly damped at high load.** A second Tian probe in GATE (added to
-    `loop`) shows the loop VOUT -> Cc -> cascode -> GATE -> pass crossing at 10 MHz with 12.5
-    deg at 5 mA, tt (48 deg at 10 uA); the probe at the ea input alone showed 87 to 91 deg.
-    Cause: the inner loop's crossing gm_pass*Cc/(C_L*C_gate) lies far above the output
-    cascode's input pole gm_casc/Cc (0.10 mS / 8 pF, about 2 MHz). Fix: see the entry below,
-    or `signoff/pending` while open.
+    `loop`) showed the loop VOUT -> Cc -> cascode -> GATE -> pass crossing at 10 MHz with
+    12.5 deg at 5 mA, tt (48 deg at 10 uA), while the probe at the ea input alone showed 87 to
+    91 deg. Cause: the inner loop's crossing gm_pass*Cc/(C_L*C_gate) lay far above the output
+    cascode's input pole gm_casc/Cc: gm_pass*Cc^2/(C_L*C_gate*gm_casc) was about 29 at 5 mA.
+    Fix (ea.sch): a low gm1 (input pair 10/20, tail 3 uA), 40/1 cascodes at 4.5 uA each, Cc
+    1.8 pF (35 x 35 um), and a ~100 kHz RC on the ISENSE share, whose own loop (GATE, sense,
+    ea bias) cost 9 deg at 10 uA; PMOS loads 48/6 and cascodes 40/1 keep GATE's headroom at
+    10 uA, 125 C. Loop on the schematic after the fix: 55.3 deg tt, 49.9 deg ss_cold, 50.7 deg
+    ff_hot (signoff sim, no mismatch).
+12. **VOUT followed VIN on a slow supply ramp at ff_hot.** `bias_start` case C: 1.403 V. Cause:
+    the bias current, and with it RUN, was up at VIN 0.9 to 1.0 V, but ea cannot hold GATE
+    against the hot pass below about 1.5 to 1.7 V. Fix (bias.sch): RUN = current up AND a
+    supply lockout (Vsg + I*R on rhigh; trips at 1.50 V ss_cold to 2.16 V ff_hot, about 0.1 V
+    of hysteresis); the start-up kick is now cut by the current comparator, not RUN.
+    `bias_start` prints vin_run_v. Schematic: 1.2034 V at ff_hot after the fix.
+13. **Level shifter holds Y high when VDDC is lost (open).** With A high and VDDC gone, Y
+    stays high (bench `ls_vddc`: 2.7 V at ss_cold after 26 us); at ff_hot the slowly raised
+    inner node draws about 18 uA from VIN. Cause: with VDDC gone nothing active flips the
+    latch, and the off PMOS meant to leak it over is far too slow when cold. A stored copy of
+    VDDC gating an NMOS was tried and does not work (never charged at ss_cold). Open: a cell
+    with no static current cannot see VDDC go; it needs a bounded detector current or a
+    VIN-domain reset. Listed in `signoff/pending`.
