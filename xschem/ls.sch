@@ -51,7 +51,7 @@ C {lab_pin.sym} 420 280 0 0 {name=l29 lab=X}
 C {lab_pin.sym} 380 250 0 0 {name=l30 lab=VIN}
 C {lab_pin.sym} 420 220 0 0 {name=l31 lab=VIN}
 C {lab_pin.sym} 420 250 0 0 {name=l32 lab=VIN}
-T {MPL: off PMOS: its leakage pulls the floating X up when VDDC (so A) goes away while Y is high; 4u wide to outleak MN1} 440 190 0 0 0.15 0.15 {}
+T {MPL: off PMOS whose leakage is meant to pull the floating X up when VDDC (so A) goes away while Y is high; 4u wide to outleak MN1; far too slow when cold (open)} 440 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 250 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 280 0 0 {name=l33 lab=Y}
 C {lab_pin.sym} 780 250 0 0 {name=l34 lab=X}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 2020 280 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 2020 250 0 0 {name=l48 lab=VSS}
 T {MN4: YB driver pull-down} 2040 190 0 0 0.15 0.15 {}
 T {ls: VDDC to VIN level shifter, Y follows A, YB its complement; no static current.} -400 -300 0 0 0.25 0.25 {}
-T {Y low and YB high with VDDC absent: MNF latches that state with no input; at VIN power-up it is the one state.} -400 -340 0 0 0.25 0.25 {}
+T {At VIN power-up with VDDC absent, MNF makes Y low, YB high the one state. VDDC lost while Y is high leaves Y high: open (bench ls_vddc, docs/failures.md).} -400 -340 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -80 0 0 {name=p2 lab=VDDC}
 C {iopin.sym} -300 -60 0 0 {name=p3 lab=VSS}
