@@ -41,7 +41,39 @@ first typed out by a short script that was not kept and are since edited as sche
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run of `signoff run signoff/begin_rail.toml` (the full run of
+`make test`: every corner, 20 fixed-seed mismatch samples where a row asks) on 2026-12-24,
+on the schematic: all leaves as transistors with junction areas and estimated wire loads;
+nothing is drawn or extracted yet, and no figure comes from the model, which is not built.
+Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot (ff, 3.6 V, 125 C); the
+trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V. Verdict of that run:
+SIGNOFF OPEN (everything that fails is in `signoff/pending`); it is not signed off.
+
+| Row | Limit | Worst | Where | View | State |
+|---|---|---|---|---|---|
+| vout_trimmed_tt: trimmed output error, 10 uA to 5 mA | at most 1 % | 0.063 % | tt | schematic | met |
+| vout_trimmed: across supply and temperature | at most 1 % | 0.499 % | ff_hot, 125 C, 3.6 V | schematic | met |
+| vout_trimmed_mismatch: 20 samples at the extremes | at most 1 % | 0.769 % | ff_hot, 125 C, 3.6 V, sample 15 | schematic | met |
+| phase_margin: 10 uA to 5 mA, both loop breaks (ea input and GATE) | at least 45 deg | 49.9 deg | ss_cold | schematic (row asks extracted core) | met on the schematic; the drawn ea is pending |
+| startup: 2 % settling from enable, 5 mA | at most 10 us | 5.37 us | ss_cold | schematic | met |
+| bias_startup | at most 2 us | 0.087 us | ss_cold | schematic | met |
+| iq: 10 uA load, tt | at most 60 uA | 25.8 uA | tt | schematic | met |
+| undershoot: 100 uA to 5 mA, 1 us edges | at most 200 mV | 83.2 mV | ff_hot | schematic (row asks extracted core) | met on the schematic; the drawn ea is pending |
+| psrr: 1 kHz, 5 mA | at least 40 dB | 65.6 dB | tt | schematic | met |
+| model_agreement | at most 3 mV | none | | | pending: the model is not built |
+| logic_bench, logic_route, logic_slack_slow, logic_slack_fast | 0, 0, >= 0 ns, >= 0 ns | none | | | pending: the control logic is not built |
+| noise (stretch) | below 60 uVrms | 255 uVrms | ff_hot | schematic | missed (stretch, gates nothing; listed in pending) |
+| power_down (stretch) | below 100 nA | 24.7 nA | ff_hot, 125 C | schematic | met |
+| own: ea_sign, GATE rise for INP 6 mV over INN (R1) | at least 0.1 V | 2.22 V | ss_cold | schematic | met |
+| own: pass_ceiling, pass current at GATE = VIN - 0.2 V over the least pass current (R7) | at most 0.333 | 0.0187 | ff_hot | schematic | met |
+| own: trim_monotonic, least step over 32 codes (R10) | at least 0.1 mV | 2.78 mV | ss_cold | schematic | met |
+| own: vin_ramp_vout, VOUT on a 100 us VIN ramp with EN high (R5) | at most 1.224 V | 1.2068 V | ff_hot | schematic | met |
+| own: rhigh_noise, one unit's .noise over sqrt(4kTR) (R9) | 0.9 to 1.1 | 1.096 | tt | schematic | met |
+| own: ls_vddc_loss, Y 26 us after VDDC is lost with A high | at most 0.2 V | 2.7 V (ss_cold) | every corner | schematic | missed: pending |
+
+The last row was added after that run; its figure is from `signoff sim signoff/begin_rail.toml
+ls_vddc --corner ss_cold` the same day. The whole CI (`.ci/run`: pytest, then `signoff run`)
+took CI_TIME on 8 cores.
 
 ## Tools
 
