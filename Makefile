@@ -32,7 +32,9 @@ run: netlist
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
+# The open items are printed first: signoff prints its own keys' reasons, not the project's.
 signoff: netlist
+	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

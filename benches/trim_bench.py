@@ -48,7 +48,6 @@ def latches(code):
     return wanted
 
 
-
 BITS = "\n".join(
     f"Btrim{k} trim{k}_s 0 V=v(VDDC)*(floor(v(CODE)/{2 ** k}+1e-6)-2*floor(v(CODE)/{2 ** (k + 1)}+1e-6))\n"
     f"Rtrim{k} trim{k}_s TRIM{k} 2k" for k in range(5))
@@ -85,7 +84,6 @@ class Spice:
     """ngspice in pipe mode: each call sends commands and reads up to a marker."""
 
     def __init__(self, deck, log, folder):
-        self.folder = folder
         self.log = open(log, "w")
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck], stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,

@@ -10,7 +10,8 @@ buffers its current, so there is no right-half-plane zero at light load. A 5-bit
 one of 32 taps of an rhigh divider (gain 2 from a 0.6 V reference at code 16, about 0.25 %
 a step); the code is chosen on the tester at 27 C, 3.3 V and 1 mA by
 `python/begin_rail/trim.py` and then held. A beta-multiplier bias with its own start-up
-branch releases the pass gate and the soft-start only once its current is up.
+branch releases the pass gate and the soft-start only once its current is up and VIN has
+passed a lockout level at which the loop can regulate.
 
 ## Block diagram
 
@@ -41,13 +42,14 @@ first typed out by a short script that was not kept and are since edited as sche
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/begin_rail.toml` (the full run of
-`make test`: every corner, 20 fixed-seed mismatch samples where a row asks) on 2026-12-24,
-on the schematic: all leaves as transistors with junction areas and estimated wire loads;
-nothing is drawn or extracted yet, and no figure comes from the model, which is not built.
-Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot (ff, 3.6 V, 125 C); the
-trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V. Verdict of that run:
-SIGNOFF OPEN (everything that fails is in `signoff/pending`); it is not signed off.
+Every figure below is from one run of `.ci/run` on a clean clone of this repository on
+2026-12-24 (its `signoff run signoff/begin_rail.toml`: every corner, 20 fixed-seed mismatch
+samples where a row asks), on the schematic: all leaves as transistors with junction areas
+and estimated wire loads; nothing is drawn or extracted yet, and no figure comes from the
+model, which is not built. Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot
+(ff, 3.6 V, 125 C); the trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V.
+Verdict of that run: SIGNOFF OPEN (everything that fails is in `signoff/pending`); it is
+not signed off. The whole `.ci/run` (pytest, then `signoff run`) took 636 s on 8 cores.
 
 | Row | Limit | Worst | Where | View | State |
 |---|---|---|---|---|---|
@@ -69,11 +71,7 @@ SIGNOFF OPEN (everything that fails is in `signoff/pending`); it is not signed o
 | own: trim_monotonic, least step over 32 codes (R10) | at least 0.1 mV | 2.78 mV | ss_cold | schematic | met |
 | own: vin_ramp_vout, VOUT on a 100 us VIN ramp with EN high (R5) | at most 1.224 V | 1.2068 V | ff_hot | schematic | met |
 | own: rhigh_noise, one unit's .noise over sqrt(4kTR) (R9) | 0.9 to 1.1 | 1.096 | tt | schematic | met |
-| own: ls_vddc_loss, Y 26 us after VDDC is lost with A high | at most 0.2 V | 2.7 V (ss_cold) | every corner | schematic | missed: pending |
-
-The last row was added after that run; its figure is from `signoff sim signoff/begin_rail.toml
-ls_vddc --corner ss_cold` the same day. The whole CI (`.ci/run`: pytest, then `signoff run`)
-took CI_TIME on 8 cores.
+| own: ls_vddc_loss, Y 26 us after VDDC is lost with A high | at most 0.2 V | 3.53 V | ff_hot (2.7 V at ss_cold) | schematic | missed: pending |
 
 ## Tools
 
