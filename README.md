@@ -43,13 +43,14 @@ first typed out by a short script that was not kept and are since edited as sche
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone of this repository on
-2026-12-24 (its `signoff run signoff/begin_rail.toml`: every corner, 20 fixed-seed mismatch
+2026-12-25 (its `signoff run signoff/begin_rail.toml`: every corner, 20 fixed-seed mismatch
 samples where a row asks), on the schematic: all leaves as transistors with junction areas
 and estimated wire loads; nothing is drawn or extracted yet, and no figure comes from the
 model, which is not built. Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot
 (ff, 3.6 V, 125 C); the trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V.
 Verdict of that run: SIGNOFF OPEN (everything that fails is in `signoff/pending`); it is
-not signed off. The whole `.ci/run` (pytest, then `signoff run`) took 636 s on 8 cores.
+not signed off. The whole `.ci/run` (pytest, then `signoff run`) took 743 s on 8 cores; an earlier
+clean-clone run of the same sources on 2026-12-24 gave the same figures in 636 s.
 
 | Row | Limit | Worst | Where | View | State |
 |---|---|---|---|---|---|
