@@ -2,6 +2,7 @@
 #   make            netlist every xschem leaf into build/spice/
 #   make run        the main job: the macro at the typical corner (trim and each row's bench)
 #   make test       every test: pytest, then signoff run on each configuration in signoff/
+#   run and test first install the Python packages of requirements.txt (build/.setup).
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -11,9 +12,16 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist run test pytest signoff clean
+.PHONY: all netlist setup run test pytest signoff clean
 all: netlist
 netlist: $(NETLISTS)
+
+# PACKAGES
+setup: build/.setup
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # PDK names the kit for the kit's xschemrc (the machine may set another).
 # xschem writes the top cell as a .subckt (top_is_subckt) so the netlist runs as it is.
@@ -26,14 +34,14 @@ build/spice/%.spice: xschem/%.sch | build/spice/.home
 build/spice/.home:
 	mkdir -p $@/.xschem
 
-run: netlist
+run: setup netlist
 	$(PYTHON) benches/main_job.py
 
-pytest: netlist
+pytest: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # The open items are printed first: signoff prints its own keys' reasons, not the project's.
-signoff: netlist
+signoff: setup netlist
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
