@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist setup run test pytest signoff clean
+.PHONY: all netlist setup run test pytest signoff crossings clean
 all: netlist
 netlist: $(NETLISTS)
 
@@ -47,6 +47,13 @@ signoff: setup netlist
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: pytest signoff
+
+# One-off runs at the crossings that the locked corners miss (benches/crossings.toml); the
+# figures are kept in doc/crossings.md. Not part of test: about 10 minutes on 4 cores.
+CROSS_BENCHES := ls_vddc bias_start ea_dc ea_offset pass_ceiling trim_codes startup loadstep psrr loop
+crossings: setup netlist
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ss_fastrc,ff_slowrc -j 4 \
+	  --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -11,9 +11,9 @@
 * vin_run_v, the supply at which RUN first reaches half of VIN once VIN has passed 1 V: the
 * bias cell's supply lockout, which must hold RUN until ea can regulate and release it well
 * below 2.7 V.
-* 1 TOhm from every node to ground (ngspice rshunt): the rhigh model's inner nodes leave the
-* first Newton matrix singular, and without it ngspice falls back to transient operating points
-* at -40 C and 125 C. It adds at most 3.6 pA to a node.
+* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
+* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
+* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
 .option rshunt=1e12
 .include ../spice/begin_rail.spice
 .include pins.spice

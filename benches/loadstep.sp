@@ -3,9 +3,9 @@
 * the step is a 4.9 mA current source with 1 us edges, rising at 20 us, falling at 30 us,
 * after the start-up from an enable edge at 1 us. The post script takes the undershoot from
 * the level just before the step to the least VOUT while the load is high.
-* 1 TOhm from every node to ground (ngspice rshunt): the rhigh model's inner nodes leave the
-* first Newton matrix singular, and without it ngspice falls back to transient operating points
-* at -40 C and 125 C. It adds at most 3.6 pA to a node.
+* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
+* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
+* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
 .option rshunt=1e12
 .include ../spice/begin_rail.spice
 .include pins.spice

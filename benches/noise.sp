@@ -1,12 +1,13 @@
 * noise: integrated output noise, 10 Hz to 100 kHz, by .noise, with a noiseless reference
 * (VREF's source and its 10 kOhm are noiseless, pins.spice); VIN is the .noise input source
 * (the output noise does not depend on which source is named). Code 16, EN high; printed at
-* 10 uA, 1 mA and 5 mA of load (current sinks), each judged.
+* 10 uA, 1 mA and 5 mA of load (current sinks), each judged. The integrated plot of each load,
+* with each device's part, goes to noise_<load>.txt; the post script prints the shares.
 * The load is a current sink that can't pull VOUT below 0 V, iload*tanh(V/50 mV): equal to
 * iload at 1.2 V, and no false operating point with VOUT negative.
-* 1 TOhm from every node to ground (ngspice rshunt): the rhigh model's inner nodes leave the
-* first Newton matrix singular, and without it ngspice falls back to transient operating points
-* at -40 C and 125 C. It adds at most 3.6 pA to a node.
+* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
+* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
+* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
 .option rshunt=1e12
 .include ../spice/begin_rail.spice
 .include pins.spice
@@ -19,10 +20,11 @@ Bload VOUT 0 I={iload}*tanh(v(VOUT)/0.05)
 foreach load 10u 1m 5m
   alterparam iload=$load
   reset
-  noise v(VOUT) Vin dec 20 10 100k
+  noise v(VOUT) Vin dec 20 10 100k 1
   * the integrated-noise plot is the current one after noise
   let vn_uvrms = onoise_total*1e6
   print vn_uvrms
+  print all > noise_{$load}.txt
   destroy all
 end
 .endc

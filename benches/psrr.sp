@@ -3,9 +3,9 @@
 * vout_op_v, the operating point's output, shows that the rejection is that of a regulating loop.
 * The load is a current sink that can't pull VOUT below 0 V, iload*tanh(V/50 mV): equal to
 * iload at 1.2 V, and no false operating point with VOUT negative.
-* 1 TOhm from every node to ground (ngspice rshunt): the rhigh model's inner nodes leave the
-* first Newton matrix singular, and without it ngspice falls back to transient operating points
-* at -40 C and 125 C. It adds at most 3.6 pA to a node.
+* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
+* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
+* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
 .option rshunt=1e12
 .include ../spice/begin_rail.spice
 .include pins.spice

@@ -2,9 +2,9 @@
 * The 5 mA load is 240 Ohm (a current sink can't draw 5 mA at 0 V). EN rises at 1 us with a
 * 2 ns edge through 2 kOhm; VREF through 10 kOhm (pins.spice). Code 16. The post script
 * measures settling and overshoot from the saved VOUT (python/begin_rail/measure.py).
-* 1 TOhm from every node to ground (ngspice rshunt): the rhigh model's inner nodes leave the
-* first Newton matrix singular, and without it ngspice falls back to transient operating points
-* at -40 C and 125 C. It adds at most 3.6 pA to a node.
+* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
+* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
+* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
 .option rshunt=1e12
 .include ../spice/begin_rail.spice
 .include pins.spice

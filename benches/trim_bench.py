@@ -55,9 +55,9 @@ DECK = """* trim bench deck (written by benches/trim_bench.py)
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/begin_rail.spice"
-* 1 TOhm from every node to ground: the rhigh model's inner nodes leave the first Newton
-* matrix singular, and without it ngspice falls back to transient operating points (seen at
-* -40 C and at 3.6 V). It adds at most 3.6 pA to a node, under 1e-5 of the least bias current.
+* 1 TOhm from every node to ground, at most 3.6 pA a node (under 1e-5 of the least bias
+* current). Without it a fresh operating point at tt, 125 C, 3.6 V failed gmin and source
+* stepping and fell back to a transient one.
 .option rshunt=1e12
 Vin VIN 0 3.3
 Vvddc VDDC 0 1.2

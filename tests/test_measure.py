@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import pathlib
 
 import pytest
 
@@ -140,3 +141,41 @@ def test_read_columns(tmp_path):
         measure.read_columns(good, 3)
     with pytest.raises(MeasureError):
         measure.read_columns(tmp_path / "missing.dat", 2)
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_noise_contributions_known_shares():
+    # Kinds of 30 uV and 40 uV add up to 50 uV (power 9:16); device totals are left out.
+    total, shares = measure.noise_contributions((CASES / "noise_plot.txt").read_text().splitlines())
+    assert total == pytest.approx(50e-6)
+    assert shares["n.xdut.xcore.xea.xmpl1.nsg13_hv_pmos"] == pytest.approx(0.36)
+    assert shares["n.xdut.xcore.xdiv.xrt1.nr1"] == pytest.approx(0.64)
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_noise_contributions_in_either_order():
+    lines = (CASES / "noise_plot.txt").read_text().splitlines()
+    head, body = lines[:2], lines[2:]
+    _, forward = measure.noise_contributions(head + body)
+    _, backward = measure.noise_contributions(head + body[::-1])
+    assert forward == pytest.approx(backward)
+
+
+def test_noise_contributions_must_add_up():
+    lines = (CASES / "noise_plot.txt").read_text().splitlines()
+    # Twice the total: the kinds no longer make it up.
+    doubled = ["onoise_total = 1.0e-04" if line.startswith("onoise_total =") else line for line in lines]
+    with pytest.raises(MeasureError, match="add up"):
+        measure.noise_contributions(doubled)
+
+
+def test_noise_contributions_bad_input():
+    lines = (CASES / "noise_plot.txt").read_text().splitlines()
+    with pytest.raises(MeasureError, match="no onoise_total"):
+        measure.noise_contributions([line for line in lines if not line.startswith("onoise_total =")])
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.noise_contributions(lines + ["onoise_total_n.x.nr1_thermal = nan?"])
+    with pytest.raises(MeasureError):
+        measure.noise_contributions([])

@@ -173,3 +173,47 @@ def phase_margins(f, gain):
     if not found:
         raise MeasureError("|T| never crosses 1 in the sweep")
     return found
+
+
+def noise_contributions(lines):
+    """Output noise power by device from ngspice's integrated noise plot (`noise ... 1`, `print all`).
+
+    Takes the lines `onoise_total = V` and `onoise_total_<name> = V`. A device prints its own
+    total and one entry per noise kind (`<device>_<kind>`); the kinds of all devices add up, as
+    powers, to onoise_total, while the device totals do not. Returns (total volts, {device:
+    power share}), and fails when a line is garbled, the total is missing or the kinds do not
+    add up to it within 1%.
+    """
+    values = {}
+    total = None
+    for number, line in enumerate(lines, 1):
+        if not line.startswith("onoise_total"):
+            continue
+        name, equals, value = line.rstrip("\n").rpartition(" = ")
+        if not equals:
+            raise MeasureError(f"line {number}: no ' = ' in {line.strip()!r}")
+        try:
+            volts = float(value)
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number in {line.strip()!r}") from None
+        if not math.isfinite(volts) or volts < 0:
+            raise MeasureError(f"line {number}: {volts!r} is no noise voltage")
+        if name == "onoise_total":
+            total = volts
+        elif name.startswith("onoise_total_"):
+            values[name[len("onoise_total_"):]] = values.get(name[len("onoise_total_"):], 0.0) + volts ** 2
+        else:
+            raise MeasureError(f"line {number}: unknown name {name!r}")
+    if total is None or total <= 0:
+        raise MeasureError("no onoise_total in the noise plot")
+    names = set(values)
+    power = {}
+    for name, value in values.items():
+        # A kind entry is a device name followed by '_' or ' ' and its kind.
+        device = next((name[:k] for k in range(len(name)) if name[k] in "_ " and name[:k] in names), None)
+        if device is not None:
+            power[device] = power.get(device, 0.0) + value
+    kinds = sum(power.values())
+    if not kinds or abs(math.sqrt(kinds) - total) > 0.01 * total:
+        raise MeasureError(f"the noise kinds add up to {math.sqrt(kinds):.4g} V, not onoise_total {total:.4g} V")
+    return total, {device: value / kinds for device, value in power.items()}
