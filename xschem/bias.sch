@@ -16,10 +16,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=NG}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=NR}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
 T {MN2: K = 8 (eight fingers of MN1): dVgs = n Vt ln 8, about 60 mV across R1} 440 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R1 w=1u l=115u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5u l=300u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=NR}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=VSS}
-T {R1: sets 0.5 uA a branch: I = dVgs / R1; rhigh so I follows 1/R} 840 -60 0 0 0.15 0.15 {}
+T {R1 rppd 0.5/300 (~156 kOhm): sets 0.5 uA a branch, I = dVgs / R1 (PTAT over R). rppd (+170 ppm/K, +-10 %) in place of rhigh (-2300 ppm/K, +-25 %): the ea's weak-inversion gm ~ I/T then stays within about +-10 % over the corners (rhigh gave x0.5 to x2.4 in I)} 840 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=NG}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=PG}
@@ -98,10 +98,10 @@ C {lab_pin.sym} 1180 500 0 0 {name=l60 lab=NG}
 C {lab_pin.sym} 1220 530 0 0 {name=l61 lab=NC}
 C {lab_pin.sym} 1220 500 0 0 {name=l62 lab=VSS}
 T {MNC: comparator replica of MN2+R1 at half scale (W/2, 2R): sinks what MN2 would at this NG; equals 0.75 I first near half the final current, is I/2 at the end} 1240 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1600 500 0 0 {name=R2 w=1u l=230u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=R2 w=0.5u l=600u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 470 0 0 {name=l63 lab=NC}
 C {lab_pin.sym} 1600 530 0 0 {name=l64 lab=VSS}
-T {R2: replica resistor 2 x R1 (same width, twice the length)} 1640 440 0 0 0.15 0.15 {}
+T {R2: replica resistor 2 x R1 (rppd, same width, twice the length)} 1640 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 500 0 0 {name=CC w=11.5u l=11.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2000 470 0 0 {name=l65 lab=C}
 C {lab_pin.sym} 2000 530 0 0 {name=l66 lab=VSS}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1580 750 0 0 {name=l84 lab=RUNB}
 C {lab_pin.sym} 1620 780 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1620 750 0 0 {name=l86 lab=VSS}
 T {MN6: inverter RUNB -> RUN} 1640 690 0 0 0.15 0.15 {}
-T {bias: hv beta multiplier, 0.5 uA a branch on rhigh R1; ISNK and ISRC 1 uA each; all off while ENH is low.} -400 -300 0 0 0.25 0.25 {}
+T {bias: hv beta multiplier, 0.5 uA a branch on rppd R1; ISNK and ISRC 1 uA each; all off while ENH is low.} -400 -300 0 0 0.25 0.25 {}
 T {RUN = C and V. C: PMOS copy (0.75 I) against a half-scale replica of MN2+R1; C rises once I passes about half its final value.} -400 -340 0 0 0.25 0.25 {}
 T {V: supply lockout. V rises once VIN > Vsg(MU1) + I*RU (the stack current overtakes MNR, both set by the bias), about 1.5 V at ss_cold, 1.7 V tt, 2.16 V ff_hot (schematic);} -400 -380 0 0 0.25 0.25 {}
 T {It rises with temperature, where the pass leaks most: at ff_hot, RUN let go at 1.5 V still let VOUT reach 1.209 V, at 1.7 V 1.203 V (design review R5).} -400 -420 0 0 0.25 0.25 {}

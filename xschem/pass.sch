@@ -4,27 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {pass: hv PMOS pass device, GATE pull-up while RUN is low, 1:240 sense PMOS into ISENSE.} -400 -500 0 0 0.3 0.3 {}
+T {pass: hv PMOS pass device, GATE pull-up while RUN is low, 1:150 sense PMOS into ISENSE.} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=GATE}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=VOUT}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=RUN}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=ISENSE}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPASS l=0.5u w=120u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPASS l=0.5u w=150u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l101 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l102 lab=GATE}
 C {lab_pin.sym} 20 30 0 0 {name=l103 lab=VOUT}
 C {lab_pin.sym} 20 0 0 0 {name=l104 lab=VIN}
-T {MPASS 120/0.5 (60 fingers of 2 um): 7.5 mA = 5 mA x 1.5 at ss_cold, 2.7 V in, 1.2 V out, GATE 0.6 V, -40 C (128 um gave 8.1 mA there);
-at ff_hot, 3.6 V, 125 C with GATE at VIN-0.2 V it passes ~0.35 uA, far below 1/3 of 14 uA (R7)} 60 -20 0 0 0.2 0.2 {}
+T {MPASS 150/0.5 (50 fingers of 3 um): sized at ss, 2.7 V, 125 C, 5 mA, where the pass needs the most drive: GATE sits at 0.91 V there,
+so the ea's output NMOS cascode stays saturated (120 um needed 0.75 V and left it in triode, design review V1); a wider pass adds gate
+capacitance that lowers the light-load loop margin (200 um cost 6 deg at 10 uA)} 60 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MSNS l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MSNS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l201 lab=VIN}
 C {lab_pin.sym} -20 300 0 0 {name=l202 lab=GATE}
 C {lab_pin.sym} 20 330 0 0 {name=l203 lab=ISENSE}
 C {lab_pin.sym} 20 300 0 0 {name=l204 lab=VIN}
-T {MSNS 0.5/0.5: sense copy 1:240 of MPASS by width (same L, one 0.5 um finger; ~1:210 in effect, narrow finger); ~21 uA at 5 mA into the ea diode, ea takes 1/8 of it (capped)} 60 280 0 0 0.2 0.2 {}
+T {MSNS 1/0.5: sense copy 1:150 of MPASS by width (same L, one 1 um finger); ~33 uA at 5 mA into the ea's ISENSE diode} 60 280 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPU l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l301 lab=VIN}
