@@ -2,6 +2,8 @@
 #   make            netlist every xschem leaf into build/spice/
 #   make run        the main job: the macro at the typical corner (trim and each row's bench)
 #   make test       every test: pytest, then signoff run on each configuration in signoff/
+#   make layout     the drawn ea (build/layout/ea.gds and its .mag cells)
+#   make rules      the project's own LU.b and wide-metal check on that GDS
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -11,7 +13,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist run test pytest signoff clean
+.PHONY: all netlist run test pytest signoff layout rules clean
 all: netlist
 netlist: $(NETLISTS)
 
@@ -25,6 +27,20 @@ build/spice/%.spice: xschem/%.sch | build/spice/.home
 
 build/spice/.home:
 	mkdir -p $@/.xschem
+
+# Magic writes its cells into the folder it runs in; a stale ea.mag would be edited, not redrawn.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/ea.gds
+
+build/layout/ea.gds: layout/ea.tcl layout/rhigh_implants.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ea.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+	$(PYTHON) layout/rhigh_implants.py $@ ea
+
+rules: layout
+	$(PYTHON) layout/rule_check.py build/layout/ea.gds ea
 
 run: netlist
 	$(PYTHON) benches/main_job.py
