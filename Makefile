@@ -4,6 +4,7 @@
 #   make test       every test: pytest, then signoff run on each configuration in signoff/
 #   make layout     the drawn ea (build/layout/ea.gds and its .mag cells)
 #   make rules      the project's own LU.b and wide-metal check on that GDS
+#   make doc/ea_layout.png   the picture of the drawn ea
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -42,6 +43,10 @@ build/layout/ea.gds: layout/ea.tcl layout/rhigh_implants.py
 rules: layout
 	$(PYTHON) layout/rule_check.py build/layout/ea.gds ea
 
+# The picture is committed; it is made from the GDS that make layout writes.
+doc/ea_layout.png: build/layout/ea.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py build/layout/ea.gds $@
+
 run: netlist
 	$(PYTHON) benches/main_job.py
 
@@ -49,7 +54,7 @@ pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
 # The open items are printed first: signoff prints its own keys' reasons, not the project's.
-signoff: netlist
+signoff: netlist layout
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -1,4 +1,3 @@
-# Run from build/layout: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc ../../layout/ea.tcl
 set top ea
 set cache [dict create]
 set pins [dict create]
@@ -146,7 +145,6 @@ proc tap {name text y {index 0}} {
     }
     lappend drops [list "$name $text" $x $low $high $y]
     rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
     via via1 $x $y
 }
 
@@ -190,15 +188,11 @@ proc link {y x1 x2 {track 0}} {
     }
 }
 
-# via stack from Metal2 up to Metal5 at a point, with pads
+# via stack from Metal2 up to Metal5 at a point
 proc stack {x y} {
-    pad metal2 $x $y
-    via via2 $x $y
-    pad metal3 $x $y
-    via via3 $x $y
-    pad metal4 $x $y
-    via via4 $x $y
-    pad metal5 $x $y
+    foreach layer {via2 via3 via4} {
+        via $layer $x $y
+    }
 }
 
 # TopVia1 from Metal5 to TopMetal1
@@ -229,7 +223,6 @@ proc ring {kind x1 y1 x2 y2} {
 
 # ring edge at x onto a track at y
 proc ringtap {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
     via via1 $x $y
 }
 
@@ -241,18 +234,10 @@ proc port_label {name layer x y} {
     select clear
 }
 
-# y of the top and bottom of a row of cells placed at y
-proc top_of {cell y} {
-    return [expr {$y + [lindex [bounds $cell] 3]}]
-}
-
-proc bottom_of {cell y} {
-    return [expr {$y + [lindex [bounds $cell] 1]}]
-}
-
 # UNIT CELLS
 set pitch_gap 0.6
-set p_in   [list [unit sg13_hv_pmos 10 4 bottom] [unit sg13_hv_pmos 10 4 top]]
+set p_low  [unit sg13_hv_pmos 10 4 bottom]
+set p_high [unit sg13_hv_pmos 10 4 top]
 set p_casc [unit sg13_hv_pmos 10 1 bottom]
 set p_load [unit sg13_hv_pmos 10 4 top]
 set n_sink [unit sg13_hv_nmos 15 20 bottom]
@@ -281,8 +266,6 @@ set margin 0.8     ;# device edge to the first track
 # COLUMNS: input quad and PMOS bias on the left, the spine of bias trunks, NMOS and PMOS stacks
 set x_left 6.0
 set x_quad $x_left
-set p_low [lindex $p_in 0]
-set p_high [lindex $p_in 1]
 set units_qlow [list DQ_1 $p_low MP2_1 $p_low MP2_2 $p_low MP1_1 $p_low MP1_2 $p_low MP1_3 $p_low MP1_4 $p_low MP2_3 $p_low MP2_4 $p_low DQ_2 $p_low]
 set units_qhigh [list DQ_3 $p_high MP1_5 $p_high MP1_6 $p_high MP2_5 $p_high MP2_6 $p_high MP2_7 $p_high MP2_8 $p_high MP1_7 $p_high MP1_8 $p_high DQ_4 $p_high]
 # upper quad row half a pitch to the right, so that the two rows' Metal1 drops into their shared
@@ -306,6 +289,7 @@ set units_low [list MNIL_1 $n_il MNIL_2 $n_il MNIL_3 $n_il MNIL_4 $n_il MNR $n_r
 set y_low [expr {$y - $pitch + $margin - [lindex [bounds $n_il] 1]}]
 set right_low [row $x_left $y_low $pitch_gap $units_low]
 set y [expr {$y_low + [lindex [bounds $n_il] 3] + $margin}]
+# lower row's tracks below the upper row's, VSS shared
 foreach net {ISNK NIL ISRC ISENSE VSS NB VBP VBN RN} {
     set nb_y($net) $y
     set y [expr {$y + $pitch}]
@@ -377,9 +361,7 @@ for {set i 0} {$i < $bars - 1} {incr i} {
 lassign [pin RF R2_0] x_rf_in y_rf_end
 lassign [pin RF R2_[expr {$bars - 1}]] x_rf_out
 track ISENSE $gate_y(ISENSE) [expr {$x_isense - 0.4}] [expr {$x_rf_in + 0.4}]
-rect metal1 [expr {$x_rf_in - 0.23}] [expr {$y_rf_end - 0.13}] [expr {$x_rf_in + 0.23}] [expr {$y_rf_end + 0.13}]
 tap RF R2_0 $gate_y(ISENSE)
-rect metal1 [expr {$x_rf_out - 0.23}] [expr {$y_rf_end - 0.13}] [expr {$x_rf_out + 0.23}] [expr {$y_rf_end + 0.13}]
 tap RF R2_[expr {$bars - 1}] $gate_y(ISF)
 
 lassign [bounds $cf_unit] cx1 cy1 cx2 cy2
@@ -387,36 +369,49 @@ set x_cf [expr {$x_rf + [lindex [bounds $rf_unit] 2] + 4.0 - $cx1}]
 set y_cf [expr {5.0 - $cy1}]
 put CF $cf_unit $x_cf $y_cf
 load $top
-# top plate ISF: TopMetal1 tab to a via stack at the ISF track
+# top plate (C1) ISF: TopMetal1 from its centre to a via stack on the ISF track
+lassign [pin CF C1] x_c1 y_c1
+lassign [pin CF C2] x_c2 y_c2
 set x_isf [expr {$x_cf + $cx1 - 2.0}]
 track ISF $gate_y(ISF) [expr {[xof MNIC G] - 0.4}] [expr {$x_isf + 0.25}]
 stack $x_isf $gate_y(ISF)
 topvia $x_isf $gate_y(ISF)
-rect metal6 [expr {$x_isf - 0.85}] [expr {$gate_y(ISF) - 0.85}] [expr {$x_isf + 0.85}] [expr {$y_cf + 2.0}]
-rect metal6 [expr {$x_isf - 0.85}] [expr {$y_cf - 2.0}] $x_cf [expr {$y_cf + 2.0}]
-# bottom plate VSS: Metal5 tab down to the bottom VSS track
-set x_cf_vss [expr {$x_cf + $cx2 - 2.0}]
-rect metal5 [expr {$x_cf_vss - 0.5}] [expr {$y_vss_bottom - 0.25}] [expr {$x_cf_vss + 0.5}] [expr {$y_cf + $cy1}]
-stack $x_cf_vss $y_vss_bottom
-track VSS $y_vss_bottom [expr {$nbias_ring_left}] [expr {$x_cf_vss + 0.25}]
+rect metal6 [expr {$x_isf - 0.85}] [expr {$gate_y(ISF) - 0.85}] [expr {$x_isf + 0.85}] [expr {$y_c1 + 2.0}]
+rect metal6 [expr {$x_isf - 0.85}] [expr {$y_c1 - 2.0}] $x_c1 [expr {$y_c1 + 2.0}]
+# bottom plate (C2) VSS: Metal5 down from its edge to the bottom VSS track
+rect metal5 [expr {$x_c2 - 0.5}] [expr {$y_vss_bottom - 0.25}] [expr {$x_c2 + 0.5}] $y_c2
+stack $x_c2 $y_vss_bottom
+track VSS $y_vss_bottom $nbias_ring_left [expr {$x_c2 + 0.25}]
 
-# MILLER CAPS CC1..CC4: 2 x 2 units, top plates (X2) joined by TopMetal1 in the column gap,
-# bottom plates (VOUT) by Metal5 in the row gap
+# MILLER CAPS CC1..CC4: 2 x 2 units below the sinks, X2 rising to them through the sink row.
+# Top plates (X2) joined by TopMetal1 across the row gap and over the upper row to the X2 stack;
+# bottom plates (VOUT) by Metal5 across the column gap and, at the right, across the row gap.
 lassign [bounds $cc_unit] ux1 uy1 ux2 uy2
 set cc_pitch [expr {$ux2 - $ux1 + 2.0}]
-set x_cc [expr {$x_cf + $cx2 + 3.0 + $cc_pitch - 1.0}]   ;# centre of the array
+set x_cc [expr {$x_cf + $cx2 + 3.0 + $cc_pitch - 1.0}]
 set y_cc [expr {$nbias_ring_bottom + $cc_pitch - 1.0}]
 foreach {name dx dy} {CC1 -1 -1 CC2 1 -1 CC3 -1 1 CC4 1 1} {
     put $name $cc_unit [expr {$x_cc + $dx * $cc_pitch / 2.0}] [expr {$y_cc + $dy * $cc_pitch / 2.0}]
 }
 load $top
-set cc_top [expr {$y_cc + $cc_pitch / 2.0 + $uy2}]
-set cc_right [expr {$x_cc + $cc_pitch / 2.0 + $ux2}]
-set y_x2_stack [expr {$cc_top + 1.6}]
-rect metal6 [expr {$x_cc - 1.8}] [expr {$y_cc - $cc_pitch / 2.0}] [expr {$x_cc + 1.8}] [expr {$y_x2_stack + 0.85}]
-rect metal5 [expr {$x_cc - $cc_pitch / 2.0}] [expr {$y_cc - 1.0}] [expr {$cc_right + 2.0}] [expr {$y_cc + 1.0}]
+set y_x2_stack [expr {$y_cc + $cc_pitch / 2.0 + $uy2 + 1.6}]
+foreach {lower upper} {CC1 CC3 CC2 CC4} {
+    lassign [pin $lower C1] x1 y1
+    lassign [pin $upper C1] x2 y2
+    rect metal6 [expr {$x1 - 1.5}] $y1 [expr {$x2 + 1.5}] $y2
+}
+rect metal6 [xof CC3 C1] [lindex [pin CC3 C1] 1] [xof CC4 C1] [expr {$y_x2_stack + 0.85}]
 stack $x_cc $y_x2_stack
 topvia $x_cc $y_x2_stack
+foreach {left right} {CC1 CC2 CC3 CC4} {
+    lassign [pin $left C2] x1 y1
+    lassign [pin $right C2] x2 y2
+    rect metal5 $x1 [expr {$y1 - 1.0}] $x2 [expr {$y2 + 1.0}]
+}
+lassign [pin CC2 C2] x_vout y1
+lassign [pin CC4 C2] x2 y2
+rect metal5 [expr {$x_vout - 0.5}] $y1 [expr {$x_vout + 0.5}] $y2
+rect metal5 $x_vout [expr {$y_cc - 1.0}] [expr {$x_vout + 3.0}] [expr {$y_cc + 1.0}]
 
 # SINKS AND NMOS CASCODES in one substrate ring
 # sinks D A B B A D; cascodes D ABBA ABBA ABBA ABBA D; one channel between them holds X1, X2
@@ -431,6 +426,8 @@ set units_sink [list DS_1 $n_sink MNS1_1 $n_sink MNS2_1 $n_sink MNS2_2 $n_sink M
 set right_ns [row $x_ns $y_ns $pitch_gap $units_sink]
 set x_mid [expr {($x_ns + $right_ns) / 2.0}]
 set y [expr {$y_ns + [lindex [bounds $n_sink] 3] + $margin}]
+# The sinks' tracks lie below the cascodes' (X2 is shared), so that the two rows' drops never
+# cross; X1 gets a second track (X1B) for the cascodes.
 foreach net {VSS X1 X2 X1B Y1 GATE VSSB} {
     set chan_y($net) $y
     set y [expr {$y + $pitch}]
@@ -543,6 +540,7 @@ set y_pc [expr {$y + $margin - [lindex [bounds $p_casc] 1]}]
 set x_pc [expr {$x_mid - [rowwidth $pitch_gap $units_pc] / 2.0}]
 row $x_pc $y_pc $pitch_gap $units_pc
 set y [expr {$y_pc + [lindex [bounds $p_casc] 3] + $margin}]
+# cascodes' tracks below the loads' (VIN shared); Z1, Z2 twice
 foreach net {Y1 GATE Z1 Z2 VIN Z1B Z2B} {
     set top_y($net) $y
     set y [expr {$y + $pitch}]
@@ -611,6 +609,7 @@ set units_pbh [list MPB_1 $p_ref10 MPB_2 $p_ref10 MPN_1 $p_ref10 MPN_2 $p_ref10]
 set y_pbl [expr {$y - $pitch + $margin - [lindex [bounds $p_nb10] 1]}]
 set right_pbl [row $x_quad $y_pbl $pitch_gap $units_pbl]
 set y [expr {$y_pbl + [lindex [bounds $p_nb10] 3] + $margin}]
+# lower row's tracks below the upper row's, VIN shared
 foreach net {VBN TAIL VBP RP VIN ISNK NB} {
     set pb_y($net) $y
     set y [expr {$y + $pitch}]
@@ -662,20 +661,13 @@ trunk VIN $x_vin_left $pb_y(VIN) $y_top
 trunk VIN $x_vin_right $top_y(VIN) $y_top
 link $y_top $x_vin_left $x_vin_right
 
-puts "FLOORPLAN nbias ring $nbias_ring_left $nbias_ring_bottom $nbias_ring_right $nbias_ring_top"
-puts "FLOORPLAN nsc ring $nsc_ring_left $nsc_ring_bottom $nsc_ring_right $nsc_ring_top"
-puts "FLOORPLAN quad ring $quad_ring_left $quad_ring_bottom $quad_ring_right $quad_ring_top"
-puts "FLOORPLAN pbias ring $pbias_ring_left $pbias_ring_bottom $pbias_ring_right $pbias_ring_top"
-puts "FLOORPLAN pstack ring $pstack_ring_left $pstack_ring_bottom $pstack_ring_right $pstack_ring_top"
-puts "FLOORPLAN chan_y [array get chan_y]"
-
 # PORTS
 port_label VIN metal4 [expr {$x_vin_left + 2.0}] $y_top
 port_label VSS metal2 [expr {$nbias_ring_left + 1.5}] $y_vss_bottom
 port_label INP metal3 $x_inp [expr {($quad_y(INP_LOW) + $quad_y(INP_HIGH)) / 2.0}]
 port_label INN metal3 $x_inn [expr {($quad_y(INN_LOW) + $quad_y(INN_HIGH)) / 2.0}]
 port_label GATE metal3 $x_gate [expr {$y_top + 1.0}]
-port_label VOUT metal5 [expr {$cc_right + 1.0}] $y_cc
+port_label VOUT metal5 [expr {$x_vout + 2.5}] $y_cc
 port_label ISNK metal3 [dict get $spine ISNK] 0.3
 port_label ISRC metal3 $x_isrc 0.3
 port_label ISENSE metal3 $x_isense 0.3
