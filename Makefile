@@ -3,6 +3,9 @@
 #   make run        the main job: the macro at the typical corner (trim and each row's bench)
 #   make test       every test: pytest, then signoff run on each configuration in signoff/
 #   run and test first install the Python packages of requirements.txt (build/.setup).
+#   make layout     the drawn ea (build/layout/ea.gds and its .mag cells)
+#   make rules      the project's own LU.b and wide-metal check on that GDS
+#   make doc/ea_layout.png   the picture of the drawn ea
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -12,7 +15,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist setup run test pytest signoff crossings clean
+.PHONY: all netlist setup run test pytest signoff layout rules crossings clean
 all: netlist
 netlist: $(NETLISTS)
 
@@ -34,6 +37,24 @@ build/spice/%.spice: xschem/%.sch | build/spice/.home
 build/spice/.home:
 	mkdir -p $@/.xschem
 
+# Magic writes its cells into the folder it runs in; a stale ea.mag would be edited, not redrawn.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/ea.gds
+
+build/layout/ea.gds: layout/ea.tcl layout/rhigh_implants.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ea.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+	$(PYTHON) layout/rhigh_implants.py $@ ea
+
+rules: layout
+	$(PYTHON) layout/rule_check.py build/layout/ea.gds ea
+
+# The picture is committed; it is made from the GDS that make layout writes.
+doc/ea_layout.png: build/layout/ea.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py build/layout/ea.gds $@
+
 run: setup netlist
 	$(PYTHON) benches/main_job.py
 
@@ -41,12 +62,12 @@ pytest: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # The open items are printed first: signoff prints its own keys' reasons, not the project's.
-signoff: setup netlist
+signoff: setup netlist layout
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: pytest signoff
+test: pytest rules signoff
 
 # One-off runs at the crossings that the locked corners miss (benches/crossings.toml); the
 # figures are kept in doc/crossings.md. Not part of test: about 10 minutes on 4 cores.
