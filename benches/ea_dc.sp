@@ -3,10 +3,11 @@
 * sense feedback on ISENSE, VOUT held at 1.2 V. INN at 0.6 V; INP swept 0.596..0.604 V.
 * gate_rise_v = GATE(INP = INN + 3 mV) - GATE(INP = INN - 3 mV): positive for the right sign,
 * and several hundred mV for a gain above 60 dB.
-* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
-* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
-* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
-.option rshunt=1e12
+* 100 GOhm from every node to ground (ngspice rshunt), at most 36 pA a node; VOUT reads
+* 0.4 mV above a run with 1 TOhm (ss, 125 C). Without it a fresh operating point at tt,
+* 125 C, 3.6 V fell back to a transient one; with 1 TOhm one at ss, 2.7 V, 125 C, 100 uA,
+* code 31 failed outright.
+.option rshunt=1e11
 .param vddc=1.2
 Vin VIN 0 {vdd}
 Vvddc VDDC 0 {vddc}

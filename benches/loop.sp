@@ -8,10 +8,11 @@
 * (post_loop.py) computes T by Tian's formula and the margin at every crossing of |T| = 1.
 * The load is a current sink that can't pull VOUT below 0 V, iload*tanh(V/50 mV): equal to
 * iload at 1.2 V, and no false operating point with VOUT negative.
-* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
-* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
-* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
-.option rshunt=1e12
+* 100 GOhm from every node to ground (ngspice rshunt), at most 36 pA a node; VOUT reads
+* 0.4 mV above a run with 1 TOhm (ss, 125 C). Without it a fresh operating point at tt,
+* 125 C, 3.6 V fell back to a transient one; with 1 TOhm one at ss, 2.7 V, 125 C, 100 uA,
+* code 31 failed outright.
+.option rshunt=1e11
 .include ../spice/begin_rail.spice
 .include pins.spice
 .param code=16 vddc=1.2 iload=10u vf=0 jf=0 vg=0 jg=0
@@ -34,22 +35,22 @@ foreach load 10u 100u 1m 5m
     alterparam vg=0
     alterparam jg=0
     reset
-    ac dec 40 10 1g
+    ac dec 40 0.1 1g
     wrdata loop_{$load}_{$cd}_fb_v.dat v(FBA) i(Vpf)
     alterparam vf=0
     alterparam jf=1
     reset
-    ac dec 40 10 1g
+    ac dec 40 0.1 1g
     wrdata loop_{$load}_{$cd}_fb_i.dat v(FBA) i(Vpf)
     alterparam jf=0
     alterparam vg=1
     reset
-    ac dec 40 10 1g
+    ac dec 40 0.1 1g
     wrdata loop_{$load}_{$cd}_gate_v.dat v(GATE) i(Vpg)
     alterparam vg=0
     alterparam jg=1
     reset
-    ac dec 40 10 1g
+    ac dec 40 0.1 1g
     wrdata loop_{$load}_{$cd}_gate_i.dat v(GATE) i(Vpg)
     op
     print v(VOUT)

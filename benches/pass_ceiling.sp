@@ -2,10 +2,11 @@
 * The pass device (RUN high, so its pull-up is off) at VOUT = 1.2 V, and the divider at
 * 1.2 V for the least current the output must carry: 10 uA of load plus the divider's own.
 * ceiling_ratio = I(pass at GATE = VIN - 0.2 V) / (10 uA + I(divider)); at most 1/3.
-* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
-* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
-* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
-.option rshunt=1e12
+* 100 GOhm from every node to ground (ngspice rshunt), at most 36 pA a node; VOUT reads
+* 0.4 mV above a run with 1 TOhm (ss, 125 C). Without it a fresh operating point at tt,
+* 125 C, 3.6 V fell back to a transient one; with 1 TOhm one at ss, 2.7 V, 125 C, 100 uA,
+* code 31 failed outright.
+.option rshunt=1e11
 .param vddc=1.2
 Vin VIN 0 {vdd}
 Vgate GATE 0 {vdd-0.2}

@@ -2,10 +2,11 @@
 * The 5 mA load is 240 Ohm (a current sink can't draw 5 mA at 0 V). EN rises at 1 us with a
 * 2 ns edge through 2 kOhm; VREF through 10 kOhm (pins.spice). Code 16. The post script
 * measures settling and overshoot from the saved VOUT (python/begin_rail/measure.py).
-* 1 TOhm from every node to ground (ngspice rshunt), at most 3.6 pA a node. Without it a fresh
-* operating point at tt, 125 C, 3.6 V failed gmin and source stepping and fell back to a
-* transient one; it also shortens the runs (the ss_cold loop bench: 135 s, 203 s without).
-.option rshunt=1e12
+* 100 GOhm from every node to ground (ngspice rshunt), at most 36 pA a node; VOUT reads
+* 0.4 mV above a run with 1 TOhm (ss, 125 C). Without it a fresh operating point at tt,
+* 125 C, 3.6 V fell back to a transient one; with 1 TOhm one at ss, 2.7 V, 125 C, 100 uA,
+* code 31 failed outright.
+.option rshunt=1e11
 .include ../spice/begin_rail.spice
 .include pins.spice
 .param code=16 vddc=1.2

@@ -55,10 +55,10 @@ DECK = """* trim bench deck (written by benches/trim_bench.py)
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/begin_rail.spice"
-* 1 TOhm from every node to ground, at most 3.6 pA a node (under 1e-5 of the least bias
-* current). Without it a fresh operating point at tt, 125 C, 3.6 V failed gmin and source
-* stepping and fell back to a transient one.
-.option rshunt=1e12
+* 100 GOhm from every node to ground, at most 36 pA a node (under 1e-4 of the least bias
+* current). Without it a fresh operating point at tt, 125 C, 3.6 V fell back to a transient
+* one, and with 1 TOhm one at ss, 2.7 V, 125 C, 100 uA, code 31 failed outright.
+.option rshunt=1e11
 Vin VIN 0 3.3
 Vvddc VDDC 0 1.2
 * EN and TRIM4..TRIM0 from VDDC-level drivers through 2 kOhm, as the control logic drives them;
