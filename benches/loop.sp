@@ -6,8 +6,11 @@
 * the two runs of each break are written to loop_<load>_<code>_<break>_<run>.dat.
 * Loads 10 uA, 100 uA, 1 mA, 5 mA (current sinks), codes 0, 16, 31. The post script
 * (post_loop.py) computes T by Tian's formula and the margin at every crossing of |T| = 1.
-* The load is a current sink that can't pull VOUT below 0 V, iload*tanh(V/50 mV): equal to
-* iload at 1.2 V, and no false operating point with VOUT negative.
+* The load is a current sink that can't pull VOUT below 0 V, v(CTL)*tanh(V/50 mV): equal to
+* v(CTL) at 1.2 V, and no false operating point with VOUT negative. One operating point is
+* found at the start; each later point is reached by alter (trim sources, load, injection), so
+* it starts from its neighbour: fresh operating points of the extracted ea at ff_hot, 1 mA and
+* 5 mA needed transient operating points, and one of them failed.
 * 100 GOhm from every node to ground (ngspice rshunt), at most 36 pA a node; VOUT reads
 * 0.4 mV above a run with 1 TOhm (ss, 125 C). Without it a fresh operating point at tt,
 * 125 C, 3.6 V fell back to a transient one; with 1 TOhm one at ss, 2.7 V, 125 C, 100 uA,
@@ -15,46 +18,53 @@
 .option rshunt=1e11
 .include ../spice/begin_rail.spice
 .include pins.spice
-.param code=16 vddc=1.2 iload=10u vf=0 jf=0 vg=0 jg=0
+.param code=0 vddc=1.2
 Vin VIN 0 {vdd}
 Ven EN 0 {vddc}
 Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT FB FBA GATE GATEA begin_rail_core
-Vpf FBA FB dc 0 ac {vf}
-Ipf 0 FBA dc 0 ac {jf}
-Vpg GATE GATEA dc 0 ac {vg}
-Ipg 0 GATE dc 0 ac {jg}
-Bload VOUT 0 I={iload}*tanh(v(VOUT)/0.05)
+Vpf FBA FB dc 0 ac 0
+Ipf 0 FBA dc 0 ac 0
+Vpg GATE GATEA dc 0 ac 0
+Ipg 0 GATE dc 0 ac 0
+Vctl CTL 0 10u
+Bload VOUT 0 I=v(CTL)*tanh(v(VOUT)/0.05)
 .control
 set wr_singlescale
-foreach load 10u 100u 1m 5m
-  foreach cd 0 16 31
-    alterparam iload=$load
-    alterparam code=$cd
-    alterparam vf=1
-    alterparam jf=0
-    alterparam vg=0
-    alterparam jg=0
-    reset
+op
+let vd = v(VDDC)
+set vddc_v = "$&vd"
+foreach cd 0 16 31
+  * TRIM4..TRIM0 of code cd, each a VDDC-level bit
+  let t4 = $vddc_v*floor($cd/16)
+  let t3 = $vddc_v*(floor($cd/8)-2*floor($cd/16))
+  let t2 = $vddc_v*(floor($cd/4)-2*floor($cd/8))
+  let t1 = $vddc_v*(floor($cd/2)-2*floor($cd/4))
+  let t0 = $vddc_v*($cd - 2*floor($cd/2))
+  alter vtrim4 dc = $&t4
+  alter vtrim3 dc = $&t3
+  alter vtrim2 dc = $&t2
+  alter vtrim1 dc = $&t1
+  alter vtrim0 dc = $&t0
+  foreach load 10u 100u 1m 5m
+    alter vctl dc = $load
+    alter vpf acmag = 1
     ac dec 40 0.1 1g
     wrdata loop_{$load}_{$cd}_fb_v.dat v(FBA) i(Vpf)
-    alterparam vf=0
-    alterparam jf=1
-    reset
+    alter vpf acmag = 0
+    alter ipf acmag = 1
     ac dec 40 0.1 1g
     wrdata loop_{$load}_{$cd}_fb_i.dat v(FBA) i(Vpf)
-    alterparam jf=0
-    alterparam vg=1
-    reset
+    alter ipf acmag = 0
+    alter vpg acmag = 1
     ac dec 40 0.1 1g
     wrdata loop_{$load}_{$cd}_gate_v.dat v(GATE) i(Vpg)
-    alterparam vg=0
-    alterparam jg=1
-    reset
+    alter vpg acmag = 0
+    alter ipg acmag = 1
     ac dec 40 0.1 1g
     wrdata loop_{$load}_{$cd}_gate_i.dat v(GATE) i(Vpg)
+    alter ipg acmag = 0
     op
-    print v(VOUT)
-    destroy all
+    print v(VOUT) v(CTL) v(TRIM4) v(TRIM0)
   end
 end
 .endc

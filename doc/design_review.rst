@@ -1,25 +1,171 @@
-# Review table
+Design review table
+===================
 
-Each fault of the plan's design review (R1 to R11), and the two cases of its second review of
-the plan (S1, S2, both of which held for the plan), with the bench, row or test that shows the
-fix holds, or 'not yet' and why. Benches are in `benches/`, rows in `signoff/begin_rail.toml`
-(own rows) and the locked `signoff/begin_rail.limits.toml`; every figure is a schematic
-simulation (transistors, with junction areas and estimated wire loads) unless it says
-otherwise. The figures are from `signoff run signoff/begin_rail.toml` (all corners, mismatch
-samples) on 2026-12-24 unless a run is named; that run's figures are in the README's table.
+Each fault found in the design review of the plan (R1 to R11), in its second reading of the
+plan (S1, S2) and in the review of the first cut (V1 to V7), with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Rows are in
+``signoff/begin_rail.toml`` (own rows) and the locked ``signoff/begin_rail.limits.toml``;
+benches are in ``benches/``. Every figure is a schematic simulation (transistors with
+junction areas and estimated wire loads) unless it says otherwise, from ``signoff run
+signoff/begin_rail.toml`` in the ``.ci/run`` named in the README, or from the run it names.
 
-| # | Fault | Shown by | State |
-|---|---|---|---|
-| R1 | Loop sign | Own row `ea_sign` (bench `ea_dc`: GATE rises by at least 2.22 V for INP 6 mV above INN, ea with its bias, pass and sense, every corner); `loop` and `startup` at every corner | shown |
-| R2 | Light-load phase margin | `loop` (10 uA is its first load) at every corner, row `phase_margin`: 50.7 deg at 10 uA, ff_hot; least 49.9 deg (ss_cold, 5 mA). Cc is now 1.8 pF, not the plan's ~8 pF: with the GATE probe (S1) the inner loop bounds Cc from above, and the 10 uA, ff_hot point still holds (docs/failures.md 11) | shown on the schematic |
-| R3 | Offset moves with load | `vout_trimmed_mismatch` (20 samples, 10 uA and 5 mA after a 1 mA trim, every corner). An `ea` offset check at three loads with mismatch: not yet; it belongs with the model's Vos parameters, which are not built | partly shown |
-| R4 | Divider pole near the 5 mA crossover | `loop` at ss_cold, 5 mA, codes 0 and 31 (the bench runs codes 0, 16, 31 at every load) | in `loop`; see the phase-margin row |
-| R5 | Start-up sequencing | `startup` at every corner (prints overshoot_mv); `bias_start` with EN high on a 100 us VIN ramp, own row `vin_ramp_vout` (VOUT at most 1.224 V; it first failed at ff_hot, 1.403 V, and RUN now also waits for a supply lockout in `bias`, docs/failures.md 12) and row `bias_startup`; `bias_start` prints vin_run_v | shown |
-| R6 | VREF source impedance | `startup` feeds VREF through 10 kOhm (benches/pins.spice) at every corner, ss_cold included | shown |
-| R7 | Pass device oversized | Own row `pass_ceiling` (bench `pass_ceiling`: pass current with GATE at VIN - 0.2 V over 10 uA plus the divider's current, at most 1/3, every corner, ff_hot included); `vout_trimmed` at 10 uA, ff_hot, 3.6 V | shown |
-| R8 | `ready` from an unsynchronised path | `logic` bench with a runt on en_req | not yet: the control logic is not built (`signoff/pending`, key `logic`) |
-| R9 | Divider left out of the noise budget | Own row `rhigh_noise` (one rhigh unit's `.noise` density over sqrt(4kTR), tt) before `noise` is read; `noise` (stretch row) | shown; `noise` misses its stretch limit (pending) |
-| R10 | Trim segment below rhigh's minimum | Every divider element is one rhigh unit, w 1 um, l 1 um (xschem/divider.sch, typed out by xschem/gen_divider.py); own row `trim_monotonic` (bench `trim_codes`: least step over all 32 codes at the trim point, every corner). A script that reads the divider netlist against the kit's rhigh limits: not yet | partly shown |
-| R11 | GATE slew on a load step | `loadstep` at every corner (row `undershoot`) | shown on the schematic; the row is judged on the extracted core once `ea` is drawn |
-| S1 | The phase-margin bench could not see the Ahuja inner loop | `loop` breaks the loop in GATE as well as at the ea input; pm_deg is the least margin over both probes, every load and code, and every unity-gain crossing (benches/post_loop.py, tested in tests/test_measure.py). The case held: 12.5 deg at 5 mA, tt, at the GATE probe (`signoff sim ... loop --corner tt`, before the fix). The ea was changed at the cause (docs/failures.md 11); row `phase_margin` now 49.9 deg least | fixed on the schematic |
-| S2 | `ready` could rise before the output is up | Rule for `rail_ctrl`: clk from 1 to 50 MHz; the start-up count lasts at least 10 us plus one cycle at 50 MHz (501 cycles at 50 MHz, counted in cycles of the highest frequency; a lower clk only lengthens it); the flow is constrained to 50 MHz; the logic bench checks the time from the request to `ready` at 50 MHz | not yet: the logic is not built (`signoff/pending`, key `rail_ctrl_ready`) |
+Severity: *high* breaks a binding row or the function; *medium* eats a budget or a margin
+that a row relies on; *low* is a documentation or method fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 7 26 22
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Loop sign
+     - SS on INP and FB on INN: positive feedback, VOUT rails at start-up.
+     - high
+     - ``ea`` is defined with GATE rising with INP; FB on INP, SS on INN.
+     - Own row ``ea_sign`` (bench ``ea_dc``) at every corner; ``loop`` and ``startup`` at
+       every corner.
+   * - R2
+     - Light-load phase margin
+     - 10 uA, ff_hot: gm_pass least while gm1 rises with the bias; p2 falls toward the
+       crossover.
+     - high
+     - CC sized between its two bounds; the bias cell on rppd keeps gm1 of the
+       weak-inversion pair within about 10% over the corners (doc/failures.md 14).
+     - ``loop`` (10 uA is its first load, both breaks) at every corner, row
+       ``phase_margin``.
+   * - R3
+     - Offset moves with load
+     - A share of ISENSE on the tail alone moves the referred offset between the 1 mA trim
+       point and 10 uA or 5 mA.
+     - medium
+     - ISENSE scales every branch of ``ea``. The offset still moves with load, by up to
+       2.6 mV at the input over 20 samples at tt, against 0.75 mV from the budget
+       (doc/failures.md 18): open.
+     - Own row ``ea_offset_load`` (bench ``ea_offset``, 20 samples, tt), pending;
+       ``vout_trimmed_mismatch``.
+   * - R4
+     - Divider pole near the 5 mA crossover
+     - ss_cold, 5 mA, codes 0 and 31: tap source resistance and FB capacitance.
+     - medium
+     - Compensated divider (Ctop, Cbot).
+     - ``loop`` runs codes 0, 16 and 31 at every load and corner.
+   * - R5
+     - Start-up sequencing
+     - The bias was slower than the soft-start; with EN high on a slow VIN ramp VOUT
+       followed VIN.
+     - high
+     - RUN waits for the bias current and a supply lockout; the GATE pull-up and the SS
+       discharge let go on RUN.
+     - ``startup`` (prints overshoot_mv) and ``bias_start`` at every corner; own row
+       ``vin_ramp_vout``; row ``bias_startup``.
+   * - R6
+     - VREF source impedance
+     - A 10 kOhm reference lengthens the soft-start and gives about 12 pC at each enable.
+     - medium
+     - Benches feed VREF through 10 kOhm; the datasheet states it.
+     - ``startup`` with the 10 kOhm source at every corner.
+   * - R7
+     - Pass device oversized
+     - Hundreds of um at ff_hot conduct more than the least load with GATE at its ceiling.
+     - high
+     - Pass 150 um, from the headroom at ss, 2.7 V, 125 C (V1); ceiling checked.
+     - Own row ``pass_ceiling`` at every corner; ``vout_trimmed`` at 10 uA, ff_hot, 3.6 V.
+   * - R8
+     - ``ready`` from an unsynchronised path
+     - A runt on en_req raises ready while ldo_en stays low.
+     - high
+     - ready and ldo_en come only from the synchronised request.
+     - ``logic`` bench with a runt: not built (``signoff/pending``, key ``logic``).
+   * - R9
+     - Divider left out of the noise budget
+     - About 22 uV at the output from the tap source resistance.
+     - low
+     - Budget line for the divider.
+     - Own row ``rhigh_noise`` (4kTR check); ``noise`` prints the shares by block
+       (divider 1.7 to 4.7% of the power at tt).
+   * - R10
+     - Trim segment below rhigh's minimum
+     - A 375 Ohm segment is less than one square at minimum size.
+     - medium
+     - Every divider element is one rhigh unit (w 1 um, l 1 um); a segment is units in
+       parallel.
+     - Own row ``trim_monotonic`` (bench ``trim_codes``); a script that reads the divider
+       netlist against the kit's limits is not built (pending, key ``divider_rules``).
+   * - R11
+     - GATE slew on a load step
+     - A small tail cannot move a large C_gate within the 1 us edge.
+     - medium
+     - CC couples the drop into X2 and pulls GATE at once.
+     - ``loadstep`` at every corner, row ``undershoot``.
+   * - S1
+     - The loop probe could not see the Ahuja inner loop
+     - 12.5 deg at 5 mA, tt, at a probe in GATE, while the ea-input probe showed 87 deg.
+     - high
+     - ``loop`` breaks the loop at the ea input and in GATE; pm_deg is the least over both.
+     - ``loop`` at every corner; tests in ``tests/test_measure.py``.
+   * - S2
+     - ``ready`` could rise before the output is up
+     - A count shorter than the 10 us start-up at the highest clock.
+     - high
+     - At least 10 us plus one cycle at 50 MHz (501 cycles).
+     - Logic bench: not built (``signoff/pending``, key ``rail_ctrl_ready``).
+   * - V1
+     - Output cascode in triode, slow and hot at low supply
+     - ss, 2.7 V, 125 C, 5 mA: PSRR 39.75 dB, VBN from a weak diode rose with temperature.
+     - high
+     - NMOS and PMOS cascode biases from self-cascode replicas that follow the sinks' and
+       loads' saturation voltages; pass 150 um (GATE 0.91 V there).
+     - Own row ``psrr_ss_hot`` (``psrr`` at ss, 2.7 V, 125 C); ``make crossings``
+       (doc/crossings.md).
+   * - V2
+     - Offset 16 times its budget
+     - Untrimmed output sigma 15.2 mV at tt with a strong-inversion pair of low gm.
+     - high
+     - Input pair 80/4 in weak inversion, sinks 30/20, loads 80/4: untrimmed sigma 8.6 mV
+       over 20 samples at tt (the trim bench's code-16 output). The loads' gm is still about
+       nine times gm1, so the sigma is near its 10 mV target (doc/failures.md 19).
+     - ``signoff sim signoff/begin_rail.toml trim --corner tt --samples 20`` (vout16_v);
+       ``vout_trimmed_mismatch``.
+   * - V3
+     - Noise from the sinks and loads
+     - 213 uVrms at tt, 1 mA; sinks 57%, loads 35%.
+     - medium
+     - As V2. Noise is now 105 to 175 uVrms at tt, loads 62 to 67% and sinks 23 to 29%
+       of the power: the stretch limit is not reached (doc/failures.md 19).
+     - ``noise`` prints shares by block at every corner; stretch row ``noise`` (pending,
+       key ``noise_stretch``).
+   * - V4
+     - Level shifter holds EN high when VDDC is lost
+     - Y stays at 2.7 to 3.5 V 26 us after VDDC goes with A high.
+     - high
+     - See the ``ls`` entry of doc/failures.md.
+     - Own row ``ls_vddc_loss`` (bench ``ls_vddc``).
+   * - V5
+     - Phase margin thin before layout
+     - 49.9 deg at ss_cold on the schematic against 45 deg required extracted.
+     - high
+     - ea reworked: 58.2 deg at tt, 55.8 deg at ss_cold, 61.0 deg at ff_hot on the
+       schematic.
+     - ``loop`` on the schematic, then on the extracted ``ea``.
+   * - V6
+     - Slow settling tail after a load step
+     - ss_cold: 1.3% low 4 us after the release, settling near 10 us.
+     - medium
+     - Found: the share of ISENSE follows the load through its 1.6 us filter and moves X2,
+       and CC turns that into GATE current (doc/failures.md 17). Settling is now within
+       2.4 us of the step and 4.6 us of the release, but the output dips up to 115 mV after
+       the release at ff_hot.
+     - ``loadstep`` prints settle_step_us, settle_release_us and the dips after each edge;
+       ``ea_offset`` at three loads.
+   * - V7
+     - An unshown claim in the bench comments
+     - Without rshunt, operating points converged at ss_cold and ff_hot.
+     - low
+     - Shown: at tt, 125 C, 3.6 V a fresh operating point without rshunt fell back to a
+       transient one; the comments now say so (doc/failures.md 20).
+     - The deck comments.

@@ -42,20 +42,11 @@ Xmux T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + FB D0 D1 D2 D3 D4 DB0 DB1 DB2 DB3 DB4 VSS tapmux
 
-* Estimated wire loads on the nets between blocks (wire capacitance, about 0.1 fF/um of Metal2 at
-* 0.3 um over substrate plus fringe; lengths from the floorplan estimate of a macro about
-* 300 um x 400 um, the 600 pF cout being most of its area). None sits inside a leaf.
-* GATE: ea output to the pass gate across the pass array, ~400 um of wide Metal2.
-Cw_gate  GATE   VSS 60f
-* FB: tap mux output to the ea input pair, ~150 um, shielded.
-Cw_fb    FB     VSS 20f
-* SS: soft-start capacitor to the ea input, ~150 um.
-Cw_ss    SS     VSS 20f
-* ISENSE: sense PMOS beside the pass array to the ea mirror, ~300 um.
-Cw_isns  ISENSE VSS 40f
-* Bias lines ISNK, ISRC: bias cell to ea, ~100 um each.
-Cw_isnk  ISNK   VSS 15f
-Cw_isrc  ISRC   VSS 15f
+* Estimated wire loads on the nets between blocks that are not drawn yet (wire capacitance,
+* about 0.1 fF/um of Metal2 at 0.3 um over substrate plus fringe; lengths from the floorplan
+* estimate of a macro about 300 um x 400 um, the 600 pF cout being most of its area). None sits
+* inside a leaf. The loads on ea's ports (GATE, FB, SS, ISENSE, ISNK, ISRC) went when ea was
+* drawn: its extracted netlist carries its own wiring.
 * RUN/RUNB: bias to pass pull-up and soft-start, ~300 um each.
 Cw_run   RUN    VSS 40f
 Cw_runb  RUNB   VSS 40f

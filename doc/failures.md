@@ -49,10 +49,86 @@ and the fix. Newest last.
     supply lockout (Vsg + I*R on rhigh; trips at 1.50 V ss_cold to 2.16 V ff_hot, about 0.1 V
     of hysteresis); the start-up kick is now cut by the current comparator, not RUN.
     `bias_start` prints vin_run_v. Schematic: 1.2034 V at ff_hot after the fix.
-13. **Level shifter holds Y high when VDDC is lost (open).** With A high and VDDC gone, Y
-    stays high (bench `ls_vddc`: 2.7 V at ss_cold after 26 us); at ff_hot the slowly raised
-    inner node draws about 18 uA from VIN. Cause: with VDDC gone nothing active flips the
-    latch, and the off PMOS meant to leak it over is far too slow when cold. A stored copy of
-    VDDC gating an NMOS was tried and does not work (never charged at ss_cold). Open: a cell
-    with no static current cannot see VDDC go; it needs a bounded detector current or a
-    VIN-domain reset. Listed in `signoff/pending`.
+13. **Level shifter holds Y high when VDDC is lost.** With A high and VDDC gone, Y stayed
+    high (bench `ls_vddc`: 2.7 V at ss_cold after 26 us); at ff_hot the slowly raised inner
+    node drew about 18 uA from VIN. Cause: with VDDC gone nothing active flipped the latch.
+    A stored copy of VDDC gating an NMOS was tried and did not work (never charged at
+    ss_cold). Fixed by the detector of entry 21.
+
+The entries below come from the second pass on `ea` (design review of the first cut, V1 to
+V7). Loop figures marked "scratch" are from our own runs of the project's loop probe (both
+breaks, code 16, 10 uA, 1 mA, 5 mA) on candidate netlists; the others are `signoff sim` runs of
+the project's benches, on the schematic.
+
+14. **Attempt 1: weak-inversion pair, both Ahuja bounds missed.** Input pair 80/4 (W/L 20) at a
+    0.6 x tail, sinks 16/32, a share of ISENSE capped at 16 x ISRC, Cc 3 pF, pass 200 um: phase
+    margin 38.9 deg at 10 uA, ff_hot and 41.6 deg at 5 mA, ss_cold (scratch). Cause: the
+    beta multiplier's current is PTAT over rhigh and spread from x0.5 (ss_cold) to x2.4
+    (ff_hot) of typical, so gm1 at light load was highest where the output pole pair is lowest
+    (ff_hot) and gm_c lowest where the pass gm is highest (ss_cold). Fix: R1 and R2 of `bias` in
+    rppd (spread x0.70 to x1.44; gm1 of the weak-inversion pair now within about 10% over the
+    corners), the tail cut to 0.3 x the reference, and the share raised.
+15. **Attempt 2: a share-dominant bias oscillated and latched.** Deriving most of the ea's bias
+    from ISENSE (sense 1:50, mirror x6 through a degenerated mirror) made the bias loop GATE ->
+    sense -> bias resonate near 100 kHz at 10 uA (margin -5.6 deg at tt, scratch). A stronger
+    share also raised X1 and X2 with the sinks' saturation voltage until the input pair left
+    saturation at ff_hot, 1 mA; the loop gain there was negative at DC (phase -180 deg down to
+    1 mHz). Fix: the share stays a small part at light load (55 nA of 2.3 uA) and is capped;
+    X1, X2 come from a replica that follows the sinks with a small margin.
+16. **Start-up overshoot of 103 mV.** Attempt 3 with loads 160/8 overshot to 1.303 V at tt
+    (52 mV at ss_cold). Cause: the share's common-mode step at start-up reached MNC2 at once
+    but the PMOS side only through the mirror pole at Y1 (about 10 pF of load gates), so GATE
+    was pulled down for the mirror's delay; with no share there was no overshoot. Fix: loads
+    80/4 (same W/L, a quarter of the gate area): 14 mV at tt, 5 mV ss_cold, 31 mV ff_hot.
+17. **Bumps after load edges (design review V6).** `loadstep` after the change: the output
+    rises 35 to 82 mV above its level within 1 us after the 100 uA to 5 mA step (after the
+    first dip) and dips 20 to 115 mV after the release (ff_hot worst); it settles to 1% within
+    2.4 us of the step and 4.6 us of the release. Cause: the share follows the load through
+    RF, CF (1.6 us), the replica moves X1, X2 by about 0.2 V between 100 uA and 5 mA, and CC
+    turns dV(X2)/dt into GATE current. A slower filter (CF 60 x 60 um) cut the release dip to
+    26 mV at ff_hot but stretched the tails to 10 us and more (scratch). Not removed; the
+    figures are printed by `loadstep`.
+18. **Offset change with load above its budget.** `ea_offset` with 20 samples at tt: the input
+    offset moves by 0.25 to 2.62 mV (sigma 0.70 mV) between 10 uA and 5 mA, against 0.75 mV from
+    the budget's 1.5 mV at the output. Cause: the share raises every branch about x4 at 5 mA,
+    but the pair moves from weak toward moderate inversion faster than the sinks and loads, so
+    their referred mismatch changes by about 30%. Open (own row `ea_offset_load`, pending).
+19. **Noise far above its stretch limit.** `noise` at tt: 175 uVrms at 10 uA, 105 uVrms at
+    5 mA (limit 60). The loads give 62 to 67% of the power, the sinks 23 to 29%, the input pair
+    4.5%. Cause: the loads need W/L 20 (low Vdsat) so that GATE reaches VIN - 0.42 V at ff_hot,
+    10 uA, and the folding branches carry about nine times the pair's current for gm_c, so the
+    loads' gm is nine times gm1. Not fixed (stretch row, pending).
+20. **The rshunt comments claimed a fallback that was not shown (design review V7).** Operating
+    points of the macro at 10 uA, 1 mA and 5 mA without rshunt converged by gmin stepping at tt,
+    ss_cold and ff_hot (VOUT within 0.06 mV of the runs with it), but at tt, 125 C, 3.6 V gmin
+    and source stepping failed and ngspice fell back to a transient operating point; with
+    rshunt that point converged. rshunt also shortened the ss_cold loop bench from 203 s to
+    135 s. The deck comments now say this.
+21. **ls: the VDDC-loss detector, and what failed on the way (design review V4).** MNV (hv
+    NMOS, source on A, gate on G = VIN/3 from six diode-connected PMOS in their own wells)
+    pulls the latch's XB to A when A falls with VDDC, so Y goes low; with A high, G - VDDC is at
+    most 0.12 V and MNV stays off. `ls_vddc`: y_lost_v 8.1e-10 V at tt, 3.7e-12 V at ss_cold,
+    7.1e-7 V at ff_hot (was 3.3, 2.7 and 3.53 V); the divider costs 2.3 nA a shifter at ff,
+    125 C, 3.6 V, and `pd` at ff_hot went from 24.7 to 37.6 nA. On the way: a stored copy of
+    VDDC through a PMOS keeps only about |Vtp| once VDDC is gone, and |Vtp| - Vtn is 0.05 to
+    0.11 V in this kit; twelve diodes in three wells carried attoamperes cold, so ngspice found
+    no DC solution in 5 of 10 tt and 5 of 5 ss_cold mismatch runs; a shared well lifted G to
+    2.7 V at 3.3 V, 125 C by body effect; without C1 and C2 G came up at 0.77 V on a cold
+    power-up; with the old cross-coupled loads (0.5/2) MNV needed 0.87 V of G at ss, -40 C,
+    2.7 V, against about 0.9 V there (now 0.3/4, 0.78 V). The detector assumes that a dead
+    VDDC driver holds A near 0 V; if A floated above about G - Vt, MNV would not pull XB down.
+22. **ea layout, found by DRC and LVS on the way.** The kit's hv tap rings have 0.3 um
+    diffusion, which fails the thick-gate-oxide width rule (TGO.f): widened to 0.5 um with a
+    larger n-well. A rerun into a folder holding the old ea.mag edited the old cell: `make
+    layout` empties build/layout first. Metal1 drops of two rows that share a channel shorted
+    where they met; tracks that stopped short of a tap, and trunks drawn before their tracks,
+    left nets open (LVS); via pads left Metal2 notches and the top-plate tab of CF broke a
+    TopMetal1 space (DRC). Each was mended in layout/ea.tcl.
+23. **Operating points of the extracted ea at ff_hot.** With ea extracted, fresh operating
+    points at ff_hot, 1 mA and 5 mA failed Newton, gmin and source stepping and fell back to
+    a transient operating point, and one of those failed with 'timestep too small', so
+    `loop` gave no figure. The same points of the schematic ea converge by gmin stepping and
+    the solutions agree to 0.2 mV; leaving out the layout's dummies helped a little,
+    tighter tolerances, gmin and iteration limits did not. Fix: the transient operating point
+    runs with 10 ns steps for 30 us (`optran` in the configuration's start-up lines, default
+    100 ns for 10 us), and `loop` reaches each point by alter from the one before.
