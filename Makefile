@@ -55,7 +55,7 @@ rules: layout
 doc/ea_layout.png: build/layout/ea.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py build/layout/ea.gds $@
 
-run: setup netlist
+run: setup netlist layout
 	$(PYTHON) benches/main_job.py
 
 pytest: setup netlist
