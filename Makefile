@@ -15,7 +15,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist setup run test pytest signoff layout rules crossings clean
+.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings clean
 all: netlist
 netlist: $(NETLISTS)
 
@@ -48,6 +48,12 @@ build/layout/ea.gds: layout/ea.tcl layout/rhigh_implants.py
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
 	$(PYTHON) layout/rhigh_implants.py $@ ea
 
+# The extracted ea with its fingers merged, which begin_rail.toml simulates.
+extracted: build/extracted/ea_merged.spice
+build/extracted/ea_merged.spice: build/layout/ea.gds layout/merge_fingers.py
+	signoff extract signoff/ea.toml ea
+	$(PYTHON) layout/merge_fingers.py build/extracted/ea.spice $@
+
 rules: layout
 	$(PYTHON) layout/rule_check.py build/layout/ea.gds ea
 
@@ -55,14 +61,14 @@ rules: layout
 doc/ea_layout.png: build/layout/ea.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py build/layout/ea.gds $@
 
-run: setup netlist layout
+run: setup netlist layout extracted
 	$(PYTHON) benches/main_job.py
 
 pytest: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # The open items are printed first: signoff prints its own keys' reasons, not the project's.
-signoff: setup netlist layout
+signoff: setup netlist layout extracted
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
@@ -72,7 +78,7 @@ test: pytest rules signoff
 # One-off runs at the crossings that the locked corners miss (benches/crossings.toml); the
 # figures are kept in doc/crossings.md. Not part of test: about 10 minutes on 4 cores.
 CROSS_BENCHES := ls_vddc bias_start ea_dc ea_offset pass_ceiling trim_codes startup loadstep psrr loop
-crossings: setup netlist
+crossings: setup netlist layout extracted
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ss_fastrc,ff_slowrc -j 4 \
 	  --out build/crossings | tee build/crossings.log
 

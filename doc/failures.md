@@ -124,11 +124,16 @@ the project's benches, on the schematic.
     where they met; tracks that stopped short of a tap, and trunks drawn before their tracks,
     left nets open (LVS); via pads left Metal2 notches and the top-plate tab of CF broke a
     TopMetal1 space (DRC). Each was mended in layout/ea.tcl.
-23. **Operating points of the extracted ea at ff_hot.** With ea extracted, fresh operating
-    points at ff_hot, 1 mA and 5 mA failed Newton, gmin and source stepping and fell back to
-    a transient operating point, and one of those failed with 'timestep too small', so
-    `loop` gave no figure. The same points of the schematic ea converge by gmin stepping and
-    the solutions agree to 0.2 mV; leaving out the layout's dummies helped a little,
-    tighter tolerances, gmin and iteration limits did not. Fix: the transient operating point
-    runs with 10 ns steps for 30 us (`optran` in the configuration's start-up lines, default
-    100 ns for 10 us), and `loop` reaches each point by alter from the one before.
+23. **Operating points of the extracted ea.** With ea extracted by Magic, each MOS finger a
+    device of its own, fresh operating points of the macro failed Newton, gmin and source
+    stepping and fell back to a transient operating point at most conditions; at ff_hot, 1 mA
+    and 5 mA one of those failed with 'timestep too small', and in the first CI run with the
+    extracted ea the trim bench failed at ff_hot, -40 C, 2.7 V in 23 of 267 runs, which took
+    the run to 75 minutes. The same points of the schematic ea converge by gmin stepping, and
+    the solutions agree within 0.2 mV. Leaving out the layout's dummies, tighter tolerances,
+    gmin, gmin steps, iteration limits and nodesets did not help reliably; merging the
+    parallel fingers back into multi-finger devices did (that trim run: 19 s, no transient
+    operating point, the schematic's 0.0488%). Fix: `layout/merge_fingers.py` turns the
+    extraction into multi-finger devices (widths, junction areas and perimeters added,
+    shorted dummies dropped, every parasitic capacitor kept), and begin_rail.toml simulates
+    that netlist; the transient operating point keeps 10 ns steps for 30 us as a fallback.
