@@ -76,10 +76,10 @@ signoff: setup netlist layout extracted
 test: pytest rules signoff
 
 # One-off runs at the crossings that the locked corners miss (benches/crossings.toml); the
-# figures are kept in doc/crossings.md. Not part of test: about 10 minutes on 4 cores.
+# figures are kept in doc/crossings.md. Not part of test: about 10 minutes on 8 cores.
 CROSS_BENCHES := ls_vddc bias_start ea_dc ea_offset pass_ceiling trim_codes startup loadstep psrr loop
 crossings: setup netlist layout extracted
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ss_fastrc,ff_slowrc -j 4 \
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ss_fastrc,ff_slowrc -j 8 \
 	  --out build/crossings | tee build/crossings.log
 
 clean:

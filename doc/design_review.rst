@@ -44,7 +44,7 @@ that a row relies on; *low* is a documentation or method fault.
        point and 10 uA or 5 mA.
      - medium
      - ISENSE scales every branch of ``ea``. The offset still moves with load, by up to
-       2.6 mV at the input over 20 samples at tt, against 0.75 mV from the budget
+       2.61 mV at the input over 20 samples at tt, against 0.75 mV from the budget
        (doc/failures.md 18): open.
      - Own row ``ea_offset_load`` (bench ``ea_offset``, 20 samples, tt), pending;
        ``vout_trimmed_mismatch``.
@@ -126,31 +126,35 @@ that a row relies on; *low* is a documentation or method fault.
      - Offset 16 times its budget
      - Untrimmed output sigma 15.2 mV at tt with a strong-inversion pair of low gm.
      - high
-     - Input pair 80/4 in weak inversion, sinks 30/20, loads 80/4: untrimmed sigma 8.6 mV
-       over 20 samples at tt (the trim bench's code-16 output). The loads' gm is still about
-       nine times gm1, so the sigma is near its 10 mV target (doc/failures.md 19).
+     - Input pair 80/4 in weak inversion, sinks 30/20, loads 80/4: untrimmed sigma 7.26 mV
+       over 20 samples at tt (the trim bench's code-16 output, extracted ea, in the README's
+       CI run). The loads' gm is still about nine times gm1 (doc/failures.md 19).
      - ``signoff sim signoff/begin_rail.toml trim --corner tt --samples 20`` (vout16_v);
        ``vout_trimmed_mismatch``.
    * - V3
      - Noise from the sinks and loads
      - 213 uVrms at tt, 1 mA; sinks 57%, loads 35%.
      - medium
-     - As V2. Noise is now 105 to 175 uVrms at tt, loads 62 to 67% and sinks 23 to 29%
-       of the power: the stretch limit is not reached (doc/failures.md 19).
+     - As V2. Noise is now 90 to 202 uVrms over the corners and loads (105 to 175 at tt),
+       loads 62 to 67% and sinks 23 to 29% of the power: the stretch limit is not reached
+       (doc/failures.md 19).
      - ``noise`` prints shares by block at every corner; stretch row ``noise`` (pending,
        key ``noise_stretch``).
    * - V4
      - Level shifter holds EN high when VDDC is lost
      - Y stays at 2.7 to 3.5 V 26 us after VDDC goes with A high.
      - high
-     - See the ``ls`` entry of doc/failures.md.
-     - Own row ``ls_vddc_loss`` (bench ``ls_vddc``).
+     - A VDDC-loss device in each shifter: MNV, its gate on a VIN/3 divider of diode-connected
+       PMOS, pulls the latch to Y low when A falls with VDDC; the divider costs 2.3 nA a
+       shifter at ff_hot (doc/failures.md 21).
+     - Own row ``ls_vddc_loss`` (bench ``ls_vddc``) at every corner; stretch row
+       ``power_down``.
    * - V5
      - Phase margin thin before layout
      - 49.9 deg at ss_cold on the schematic against 45 deg required extracted.
      - high
-     - ea reworked: 58.2 deg at tt, 55.8 deg at ss_cold, 61.0 deg at ff_hot on the
-       schematic.
+     - ea reworked: 58.2 deg at tt, 55.8 deg at ss_cold, 61.0 deg at ff_hot with the
+       schematic ea; 60.9, 58.7 and 63.6 deg with the drawn ea extracted (README's CI run).
      - ``loop`` on the schematic, then on the extracted ``ea``.
    * - V6
      - Slow settling tail after a load step

@@ -51,36 +51,48 @@ simulates its extracted netlist; the other leaves are simulated as schematics.
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone of this repository on
-2026-12-25 (its `signoff run signoff/begin_rail.toml`: every corner, 20 fixed-seed mismatch
-samples where a row asks), on the schematic: all leaves as transistors with junction areas
-and estimated wire loads; nothing is drawn or extracted yet, and no figure comes from the
-model, which is not built. Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot
-(ff, 3.6 V, 125 C); the trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V.
-Verdict of that run: SIGNOFF OPEN (everything that fails is in `signoff/pending`); it is
-not signed off. The whole `.ci/run` (pytest, then `signoff run`) took 743 s on 8 cores; an earlier
-clean-clone run of the same sources on 2026-12-24 gave the same figures in 636 s.
+2026-12-25 (commit 4138501; its `signoff run` on `signoff/begin_rail.toml` and
+`signoff/ea.toml`: every corner, 20 fixed-seed mismatch samples where a row asks). View:
+every leaf a transistor schematic with junction areas and estimated wire loads, except `ea`,
+which is simulated from its layout as extracted by Magic (capacitance only, its fingers merged
+back into multi-finger devices by `layout/merge_fingers.py`). No figure comes from the model,
+which is not built. Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot (ff, 3.6 V,
+125 C); the trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V. Verdicts: SIGNOFF
+OPEN for begin_rail (everything that fails is in `signoff/pending`; not signed off), SIGNOFF
+PASS for ea (DRC, LVS and its own row on the extracted netlist). The whole `.ci/run` took
+883 s on 8 cores.
 
-| Row | Limit | Worst | Where | View | State |
-|---|---|---|---|---|---|
-| vout_trimmed_tt: trimmed output error, 10 uA to 5 mA | at most 1 % | 0.063 % | tt | schematic | met |
-| vout_trimmed: across supply and temperature | at most 1 % | 0.499 % | ff_hot, 125 C, 3.6 V | schematic | met |
-| vout_trimmed_mismatch: 20 samples at the extremes | at most 1 % | 0.769 % | ff_hot, 125 C, 3.6 V, sample 15 | schematic | met |
-| phase_margin: 10 uA to 5 mA, both loop breaks (ea input and GATE) | at least 45 deg | 49.9 deg | ss_cold | schematic (row asks extracted core) | met on the schematic; the drawn ea is pending |
-| startup: 2 % settling from enable, 5 mA | at most 10 us | 5.37 us | ss_cold | schematic | met |
-| bias_startup | at most 2 us | 0.087 us | ss_cold | schematic | met |
-| iq: 10 uA load, tt | at most 60 uA | 25.8 uA | tt | schematic | met |
-| undershoot: 100 uA to 5 mA, 1 us edges | at most 200 mV | 83.2 mV | ff_hot | schematic (row asks extracted core) | met on the schematic; the drawn ea is pending |
-| psrr: 1 kHz, 5 mA | at least 40 dB | 65.6 dB | tt | schematic | met |
-| model_agreement | at most 3 mV | none | | | pending: the model is not built |
-| logic_bench, logic_route, logic_slack_slow, logic_slack_fast | 0, 0, >= 0 ns, >= 0 ns | none | | | pending: the control logic is not built |
-| noise (stretch) | below 60 uVrms | 255 uVrms | ff_hot | schematic | missed (stretch, gates nothing; listed in pending) |
-| power_down (stretch) | below 100 nA | 24.7 nA | ff_hot, 125 C | schematic | met |
-| own: ea_sign, GATE rise for INP 6 mV over INN (R1) | at least 0.1 V | 2.22 V | ss_cold | schematic | met |
-| own: pass_ceiling, pass current at GATE = VIN - 0.2 V over the least pass current (R7) | at most 0.333 | 0.0187 | ff_hot | schematic | met |
-| own: trim_monotonic, least step over 32 codes (R10) | at least 0.1 mV | 2.78 mV | ss_cold | schematic | met |
-| own: vin_ramp_vout, VOUT on a 100 us VIN ramp with EN high (R5) | at most 1.224 V | 1.2068 V | ff_hot | schematic | met |
-| own: rhigh_noise, one unit's .noise over sqrt(4kTR) (R9) | 0.9 to 1.1 | 1.096 | tt | schematic | met |
-| own: ls_vddc_loss, Y 26 us after VDDC is lost with A high | at most 0.2 V | 3.53 V | ff_hot (2.7 V at ss_cold) | schematic | missed: pending |
+| Row | Limit | Worst | Where | State |
+|---|---|---|---|---|
+| vout_trimmed_tt: trimmed output error, 10 uA to 5 mA | at most 1 % | 0.136 % | tt | met |
+| vout_trimmed: across supply and temperature | at most 1 % | 0.495 % | ff_hot, 125 C, 3.6 V | met |
+| vout_trimmed_mismatch: 20 samples at the extremes | at most 1 % | 0.759 % | ff_hot, 125 C, 3.6 V, sample 4 | met |
+| phase_margin: 10 uA to 5 mA, codes 0/16/31, both loop breaks | at least 45 deg | 58.7 deg | ss_cold (60.9 tt, 63.6 ff_hot) | met, extracted ea |
+| startup: 2 % settling from enable, 5 mA | at most 10 us | 7.49 us | ss_cold | met |
+| bias_startup | at most 2 us | 0.091 us | ss_cold | met |
+| iq: 10 uA load, tt | at most 60 uA | 28.7 uA | tt | met |
+| undershoot: 100 uA to 5 mA, 1 us edges | at most 200 mV | 65.5 mV | ff_hot | met, extracted ea |
+| psrr: 1 kHz, 5 mA | at least 40 dB | 60.3 dB | ff_hot | met |
+| model_agreement | at most 3 mV | none | | pending: the model is not built |
+| logic_bench, logic_route, logic_slack_slow, logic_slack_fast | 0, 0, >= 0 ns, >= 0 ns | none | | pending: the control logic is not built |
+| noise (stretch) | below 60 uVrms | 202 uVrms | ff_hot, 10 uA (90 to 202 over the corners and loads) | missed (stretch, gates nothing; pending) |
+| power_down (stretch) | below 100 nA | 40.2 nA | ff_hot, 125 C | met |
+| own: ea_sign, GATE rise for INP 6 mV over INN (R1) | at least 0.1 V | 2.09 V | ss_cold | met |
+| own: pass_ceiling, pass current at GATE = VIN - 0.2 V over the least pass current (R7) | at most 0.333 | 0.0218 | ff_hot | met |
+| own: trim_monotonic, least step over 32 codes (R10) | at least 0.1 mV | 2.78 mV | ff_hot | met |
+| own: vin_ramp_vout, VOUT on a 100 us VIN ramp with EN high (R5) | at most 1.224 V | 1.206 V | ff_hot | met |
+| own: rhigh_noise, one unit's .noise over sqrt(4kTR) (R9) | 0.9 to 1.1 | 1.096 | tt | met |
+| own: ls_vddc_loss, Y 26 us after VDDC is lost with A high (V4) | at most 0.2 V | 0.7 uV | ff_hot | met |
+| own: psrr_ss_hot, PSRR at ss, 2.7 V, 125 C (V1) | at least 40 dB | 49.9 dB | ss_cold at 125 C | met |
+| own: ea_offset_load, change of the ea's input offset over 10 uA to 5 mA, 20 samples (R3) | at most 0.75 mV | 2.61 mV | tt, sample 13 | missed: pending |
+| ea.toml: ea_rise, GATE rise of ea alone for INP from INN - 3 mV to INN + 3 mV | at least 1.0 V | 1.66 V | ff_hot | met, extracted |
+
+Other figures of that run: untrimmed output at code 16 (the trim bench's first measurement)
+7.26 mV sigma over the 20 samples at tt (15.2 mV with the first cut's amplifier); start-up
+overshoot 5 to 33 mV; after a load step the output settles to 1% within 2.5 us, and after the
+release within 4.6 us, but it dips by up to 115 mV below its level after the release at ff_hot
+(doc/failures.md 17). The planted faults (`bias_r1_short` in begin_rail.toml, caught by iq;
+`ea_no_sink_ring` in ea.toml, caught by the kit DRC's LU.b) were both caught.
 
 ## Tools
 
