@@ -1,8 +1,8 @@
 """The main job: the whole macro at the typical corner, every bench of signoff/begin_rail.toml
 once (trim with its supply and temperature points), as `signoff sim ... --corner tt
---samples 1 -j 1` runs it, one bench a core and one mismatch sample where a row asks for
-many. Prints each row's verdict line as signoff gives it (met or missed); exits non-zero if a
-bench could not run: no row line, or a row "not measured". A look at the design, not a
+--samples 2 -j 1` runs it, one bench a core and two mismatch samples (the fewest signoff
+takes) where a row asks for many. Prints each row's verdict line as signoff gives it (met or
+missed); exits non-zero if a bench could not run: no row line, or a row "not measured". A look at the design, not a
 sign-off: `make test` runs `signoff run`, whose last line alone signs off.
 """
 
@@ -18,7 +18,7 @@ CONFIG = "signoff/begin_rail.toml"
 def run(bench):
     log = os.path.join("build", "main_job", f"{bench}.log")
     with open(log, "w") as out:
-        code = subprocess.call(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "1", "-j", "1"],
+        code = subprocess.call(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "2", "-j", "1"],
                                stdout=out, stderr=subprocess.STDOUT)
     return bench, code, open(log).read().splitlines(), log
 
