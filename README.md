@@ -51,7 +51,7 @@ simulates its extracted netlist; the other leaves are simulated as schematics.
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone of this repository on
-2026-12-25 (commit 4138501; its `signoff run` on `signoff/begin_rail.toml` and
+2026-12-25 (commit a112163, which differs from 4138501 only in the main job's sample count; its `signoff run` on `signoff/begin_rail.toml` and
 `signoff/ea.toml`: every corner, 20 fixed-seed mismatch samples where a row asks). View:
 every leaf a transistor schematic with junction areas and estimated wire loads, except `ea`,
 which is simulated from its layout as extracted by Magic (capacitance only, its fingers merged
@@ -60,7 +60,7 @@ which is not built. Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_ho
 125 C); the trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V. Verdicts: SIGNOFF
 OPEN for begin_rail (everything that fails is in `signoff/pending`; not signed off), SIGNOFF
 PASS for ea (DRC, LVS and its own row on the extracted netlist). The whole `.ci/run` took
-883 s on 8 cores.
+796 s on 8 cores (883 s at 4138501, with the same figures).
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
