@@ -4,7 +4,8 @@
 #   make test       every test: pytest, then signoff run on each configuration in signoff/
 #   run and test first install the Python packages of requirements.txt (build/.setup).
 #   make layout     the drawn ea (build/layout/ea.gds and its .mag cells)
-#   make rules      the project's own LU.b and wide-metal check on that GDS
+#   make rules      the project's own LU.b and wide-metal check on that GDS, and the divider
+#                   netlist against the kit's rhigh width and length
 #   make doc/ea_layout.png   the picture of the drawn ea
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
@@ -54,8 +55,9 @@ build/extracted/ea_merged.spice: build/layout/ea.gds layout/merge_fingers.py
 	signoff extract signoff/ea.toml ea
 	$(PYTHON) layout/merge_fingers.py build/extracted/ea.spice $@
 
-rules: layout
+rules: layout netlist
 	$(PYTHON) layout/rule_check.py build/layout/ea.gds ea
+	$(PYTHON) python/begin_rail/divider_rules.py build/spice/divider.spice
 
 # The picture is committed; it is made from the GDS that make layout writes.
 doc/ea_layout.png: build/layout/ea.gds layout/plot_layout.py

@@ -94,8 +94,9 @@ that a row relies on; *low* is a documentation or method fault.
      - medium
      - Every divider element is one rhigh unit (w 1 um, l 1 um); a segment is units in
        parallel.
-     - Own row ``trim_monotonic`` (bench ``trim_codes``); a script that reads the divider
-       netlist against the kit's limits is not built (pending, key ``divider_rules``).
+     - Own row ``trim_monotonic`` (bench ``trim_codes``); ``make rules`` (in ``make test``)
+       reads the divider netlist against Rhi.a and Rhi.f and the unit count
+       (``python/begin_rail/divider_rules.py``, tests in ``tests/test_divider_rules.py``).
    * - R11
      - GATE slew on a load step
      - A small tail cannot move a large C_gate within the 1 us edge.
