@@ -1,11 +1,3 @@
-"""The main job: the whole macro at the typical corner, every bench of signoff/begin_rail.toml
-once (trim with its supply and temperature points), as `signoff sim ... --corner tt
---samples 2 -j 1` runs it, one bench a core and two mismatch samples (the fewest signoff
-takes) where a row asks for many. Prints each row's verdict line as signoff gives it (met or
-missed); exits non-zero if a bench could not run: no row line, or a row "not measured". A look at the design, not a
-sign-off: `make test` runs `signoff run`, whose last line alone signs off.
-"""
-
 import concurrent.futures
 import os
 import subprocess
@@ -15,6 +7,8 @@ import tomllib
 CONFIG = "signoff/begin_rail.toml"
 
 
+# Two samples where a row asks for many: signoff sim takes 0 or at least 2, and 0 leaves
+# such a row without a verdict line. Not a sign-off: only signoff run's last line signs off.
 def run(bench):
     log = os.path.join("build", "main_job", f"{bench}.log")
     with open(log, "w") as out:

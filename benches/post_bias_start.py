@@ -1,5 +1,3 @@
-"""Post script of the bias_start bench: t_start_us, t_run_us, vin_run_v and vout_ramp_max_v from bias_start.dat."""
-
 import os
 import sys
 

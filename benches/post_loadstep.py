@@ -1,6 +1,3 @@
-"""Post script of the loadstep bench: undershoot_mv, the overshoot and dip that follow each edge,
-and the settling time to 1% after each edge, from loadstep.dat."""
-
 import os
 import sys
 

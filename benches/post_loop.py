@@ -1,6 +1,3 @@
-"""Post script of the loop bench: pm_deg, the least phase margin over both break points, every
-load and code, and every crossing of |T| = 1; each case is printed too."""
-
 import os
 import sys
 

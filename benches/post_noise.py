@@ -1,6 +1,3 @@
-"""Post script of the noise bench: each block's share of the output noise power at each load,
-from the integrated noise plots (noise_<load>.txt) that the deck writes."""
-
 import os
 import re
 import sys

@@ -1,5 +1,3 @@
-"""Post script of the startup bench: t_settle_us and overshoot_mv from startup.dat."""
-
 import os
 import sys
 

@@ -1,25 +1,3 @@
-"""trim bench: the production trim procedure run on the transistor netlist, then the held code
-judged over load at the row's supply and temperature.
-
-One ngspice run in pipe mode (`ngspice -p`), so every operating point below sees the same
-mismatch draw (a run keeps its draw across alter and option commands). At 27 C each is a fresh
-DC operating point (`op`); at another temperature, the end of a DC sweep of the temperature
-from 27 C (see Spice.vout). The source CODE carries the code; its bits drive TRIM4..TRIM0.
-  `trim_bench.py`: at 27 C, 3.3 V, VDDC 1.2 V and 1 mA, the procedure of
-     python/begin_rail/trim.py: the output at code 16, a picked code, the output there, the
-     decision. Then the held code at the row's temperature, VIN and VDDC, at 10 uA, 100 uA,
-     1 mA and 5 mA (current sinks iload*tanh(V/50 mV), equal to iload at 1.2 V, so no false
-     operating point at VOUT = 0). Prints vout_err_pct (the worst |VOUT - 1.2 V| / 1.2 V in %)
-     and the code.
-  `trim_bench.py codes`: the output at every code 0..31 at the trim point; prints the least
-     and largest step between neighbouring codes (the design review's monotonic check, R10).
-Each operating point is checked: the temperature it ran at (a B-source reads `temper`), no
-ngspice error, one value of VOUT, VIN and VDDC each, at the set supplies, and every latch
-decided: the six level shifters' outputs and RUN/RUNB each within 10% of VIN of the rail
-that EN and the code ask for. (Where Newton and gmin stepping fail, ngspice falls back to a transient operating point,
-which can leave a latch undecided; this check catches that.)
-"""
-
 import os
 import re
 import subprocess
@@ -39,7 +17,9 @@ BAD = re.compile(r"^\s*(error|fatal)\b|timestep too small|transient op failed|ab
 
 
 # Latch outputs inside the macro (level shifters, bias RUN), each with its wanted level: True
-# for VIN, False for 0 V, from the code's bits (EN is always high here).
+# for VIN, False for 0 V, from the code's bits (EN is always high here). Where Newton and gmin
+# stepping fail, ngspice falls back to a transient operating point, which can leave a latch
+# undecided; every answer is checked against these.
 def latches(code):
     wanted = {"enh": True, "enbh": False, "run": True, "runb": False}
     for k in range(5):
@@ -80,6 +60,7 @@ Bload VOUT 0 I=pwl(v(LOADSEL), 0,10u, 1,100u, 2,1m, 3,5m)*tanh(v(VOUT)/0.05)
 """
 
 
+# One ngspice run in pipe mode for the whole bench, so every point sees the same mismatch draw.
 class Spice:
     """ngspice in pipe mode: each call sends commands and reads up to a marker."""
 

@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist into multi-finger devices.
-
-Magic's extraction writes each MOS finger as its own device. ngspice's DC solver failed on
-the macro with ea in that form (gmin, source and transient fallbacks at ff_hot, -40 C,
-2.7 V), and converged at once with the fingers merged, as in the schematic. Fingers of one
-model, gate, bulk and length between the same two nets become one device with their widths,
-junction areas and perimeters added and ng the finger count; a device with all four
-terminals on one net (a shorted dummy) is dropped, as LVS drops it. Every other line,
-parasitic capacitors included, is kept as it is.
-
-usage: merge_fingers.py EXTRACTED.spice OUT.spice
-"""
-
 import re
 import sys
 
@@ -30,6 +17,10 @@ def value(text):
     return float(match[1]) * SUFFIX.get((match[2] or "").lower(), 1.0)
 
 
+# Magic writes each MOS finger as its own device, and ngspice's DC solver failed on the macro
+# with ea in that form (ff_hot, -40 C, 2.7 V). Fingers of one model, gate, bulk and length
+# between the same two nets become one device, widths and junctions added; a shorted dummy is
+# dropped, as LVS drops it. Every other line is kept as it is.
 def merge(lines):
     if not any(line.startswith(".subckt") for line in lines) or not any(line.startswith(".ends") for line in lines):
         raise MergeError("no .subckt ... .ends in the netlist")

@@ -1,5 +1,3 @@
-"""Tests of the benches' measurements: known answers, worst-of picks in both orders, bad input."""
-
 import cmath
 import math
 import pathlib

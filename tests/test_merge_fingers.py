@@ -1,5 +1,3 @@
-"""Tests of layout/merge_fingers.py: fingers merged with their widths and junctions, dummies dropped, bad input refused."""
-
 import pathlib
 import subprocess
 import sys

@@ -1,5 +1,3 @@
-"""Tests of the production trim procedure (inputs in tests/cases/)."""
-
 import pathlib
 import subprocess
 import sys

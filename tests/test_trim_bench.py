@@ -1,5 +1,3 @@
-"""Tests of the trim bench's reading of ngspice's answer and of its worst-error pick."""
-
 import importlib.util
 import os
 

@@ -1,39 +1,27 @@
 #!/usr/bin/env python3
-"""Write the regular leaves divider.sch and tapmux.sch of begin-rail.
-
-Run from anywhere: python3 xschem/gen_divider.py  (writes beside this file).
-Both schematics are generated; edit this script, not the .sch files.
-
-divider arithmetic (one rhigh unit geometry, R_u; segment s = R_u/6 = 6 units in parallel):
-  VSS -[64 units in series]- B64 -[s]- T31 -[s]- T30 ... -[s]- T0 -[64 units in series]- VOUT
-  in segments: Rbot(T31) = 384 + 1 = 385 s, Rbot(Tk) = 385 + (31 - k) s, Rtot = 800 s
-  gain(k) = Rtot / Rbot(Tk) = 800 / (416 - k)
-    code 16: 800/400 = 2.000 exactly (all units identical), VOUT = 1.2000 V at 0.6 V
-    code 0 : 800/416 = 1.9231 -> 1.1538 V (-3.85 %)   (lowest VOUT)
-    code 31: 800/385 = 2.0779 -> 1.2468 V (+3.90 %)   (highest VOUT)
-    step   : 1/(416-k) = 0.240 % (code 0) .. 0.260 % (code 31), 0.250 % at code 16; monotonic
-  Rtot = 133.33 R_u; 320 units (128 in series, 32 segments of 6).
-  Unit w = 1 um, l = 1 um: R_u ~ 1.64 kOhm typ with heads (>= 1.4 kOhm); Rtot ~ 218 kOhm
-  typ (5.5 uA at 1.2 V); tap source at code 16 = Rtot/4 ~ 55 kOhm typ, ~78 kOhm at ss_cold
-  (rhigh wcs, -40 C: x1.425), so tap plus mux (~7.1 kOhm) stays under ~90 kOhm.
-  The unit length alone sets Rtot: L_UNIT = 1.38e-6 gives ~300 kOhm (4 uA) but ~107 kOhm
-  tap source at ss_cold; the step arithmetic does not change.
-  Ctop (VOUT->FB) 10 pF, Cbot (FB->VSS) 9 pF: with ~1 pF of FB node (ea input pair, mux)
-  Ctop : (Cbot + C_FB) = 1 : 1 = Rbot : Rtop at code 16, so the tap resistance forms a
-  pole-zero pair that cancels at code 16 and leaves a +-0.34 dB step at codes 0 and 31.
-
-tapmux: 5-level binary tree of hv NMOS switches; level 1 (D0) picks T(2i+D0), level 5 (D4)
-drives FB, so code k = D4..D0 selects Tk (higher code, higher VOUT). Bulks to VSS.
-"""
 import os
 
+
 HERE = os.path.dirname(os.path.abspath(__file__))
+
+# DIVIDER
+# Segment s = 6 units in parallel. VSS -[64 units]- B64 -[s]- T31 ... -[s]- T0 -[64 units]- VOUT:
+# Rbot(Tk) = 385 + (31 - k) s of Rtot = 800 s, so gain(k) = 800 / (416 - k), exactly 2 at code 16,
+# -3.85 % at code 0 and +3.90 % at code 31, 0.24 to 0.26 % a step, monotonic.
+# Unit 1 um x 1 um: about 1.64 kOhm with heads, Rtot about 218 kOhm (5.5 uA at 1.2 V); tap
+# source at code 16 Rtot/4, about 78 kOhm at ss_cold, under 90 kOhm with the mux's 7 kOhm.
+# A longer unit lowers the current but raises that tap source (1.38 um: 107 kOhm at ss_cold).
 W_UNIT = "1e-6"
 L_UNIT = "1e-6"
 N_BOT = 64   # series units VSS..B64
 N_TOP = 64   # series units T0..VOUT
 N_PAR = 6    # units in parallel in a trim segment
 N_TAPS = 32
+# Ctop 10 pF, Cbot 9 pF: with about 1 pF at FB, Ctop : (Cbot + C_FB) = Rbot : Rtop at code 16,
+# so the tap resistance leaves a pole-zero pair that cancels there (+-0.34 dB at codes 0 and 31).
+
+# TAPMUX
+# Five levels of hv NMOS switches: level 1 (D0) picks T(2i + D0), level 5 (D4) drives FB.
 
 HEAD = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 

@@ -1,1 +1,0 @@
-"""begin-rail: production trim procedure, measurements of the benches, and the output model."""

@@ -1,15 +1,9 @@
-"""Design values of the divider that the trim procedure and the model predict from.
-
-The divider is a string of identical rhigh units (see xschem/divider.sch). Counted in tap
-segments (one segment is the resistance between two neighbouring taps), the string holds
-SEGMENTS_TOTAL segments from VOUT to VSS, and tap Tk lies SEGMENTS_BELOW_T31 + (31 - k)
-segments above VSS. Tap 31 is the lowest tap, so a higher code gives a higher output.
-"""
-
 VREF = 0.6            # V, the bench reference
 TARGET = 1.2          # V, the trimmed output
 CODES = 32
 NOMINAL_CODE = 16
+# Divider counted in tap segments (the resistance between two neighbouring taps): tap Tk lies
+# SEGMENTS_BELOW_T31 + (31 - k) segments above VSS, so a higher code gives a higher output.
 SEGMENTS_TOTAL = 800
 SEGMENTS_BELOW_T31 = 385
 

@@ -1,10 +1,3 @@
-"""Measurements that the benches make from simulated waveforms and sweeps.
-
-Each takes plain sequences (time, volts, frequency, complex gain) and raises MeasureError
-when its input is missing, garbled or does not hold what it measures; none returns a
-default in place of a figure.
-"""
-
 import cmath
 import math
 

@@ -1,17 +1,3 @@
-"""Production trim of begin-rail: picks the 5-bit code from the output measured on a tester.
-
-Procedure (at 27 C, 3.3 V, 1 mA): measure the output at code 16; pick the code whose
-predicted output, scaled by the divider's design gains, lies nearest 1.2 V; measure there
-once more; move one code towards 1.2 V if the prediction from that second measurement says
-the neighbour is nearer. The chosen code is then held for every other condition.
-
-Command line: `python -m begin_rail.trim FILE` (FILE or - for standard input) with one
-measurement a line, `CODE VOLTS` (# starts a comment). With only the code-16 line it prints
-`measure N`, the code to measure next; with that second line too it prints `code N`, the
-code to hold. A missing, garbled or out-of-range measurement, a code outside 0..31, or an
-output that no code can bring to 1.2 V is an error with exit status 2.
-"""
-
 import math
 import sys
 
