@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 
-
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 # DIVIDER
