@@ -6,6 +6,10 @@
 #   make layout     the drawn ea (build/layout/ea.gds and its .mag cells)
 #   make rules      the project's own LU.b and wide-metal check on that GDS
 #   make doc/ea_layout.png   the picture of the drawn ea
+#   make logic      rail_ctrl's Icarus testbench (prints failures)
+#   make logic-gates   the same testbench on the routed netlist (zero delay; after make flow)
+#   make flow       rail_ctrl through the stock flow in build/flow (prints violations and slacks)
+#   make cosim      rail_ctrl compiled for ngspice's d_cosim (the logic_startup bench)
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,7 +19,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings clean
+.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings clean logic logic-gates flow cosim
 all: netlist
 netlist: $(NETLISTS)
 
@@ -61,14 +65,32 @@ rules: layout
 doc/ea_layout.png: build/layout/ea.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py build/layout/ea.gds $@
 
-run: setup netlist layout extracted
+# CONTROL LOGIC
+logic:
+	$(PYTHON) tb/run_bench.py
+
+FLOW_HOME ?= /opt/orfs/flow
+logic-gates:
+	$(PYTHON) tb/run_bench.py --rtl build/flow/results/ihp-sg13g2/rail_ctrl/base/6_final.v \
+	  $(FLOW_HOME)/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v
+
+flow:
+	NUM_CORES=3 bash flow/run_flow.sh
+
+COSIM := build/cosim/rail_ctrl_pins.vvp
+cosim: $(COSIM)
+$(COSIM): rtl/rail_ctrl.sv benches/rail_ctrl_pins.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+run: setup netlist layout extracted cosim
 	$(PYTHON) benches/main_job.py
 
 pytest: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # The open items are printed first: signoff prints its own keys' reasons, not the project's.
-signoff: setup netlist layout extracted
+signoff: setup netlist layout extracted cosim
 	@echo "== open items: signoff/pending"; cat signoff/pending
 	@for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -217,3 +217,28 @@ def noise_contributions(lines):
     if not kinds or abs(math.sqrt(kinds) - total) > 0.01 * total:
         raise MeasureError(f"the noise kinds add up to {math.sqrt(kinds):.4g} V, not onoise_total {total:.4g} V")
     return total, {device: value / kinds for device, value in power.items()}
+
+
+def rise_time(t, v, level):
+    """Time at which v first rises through level, interpolated; fails if it starts above or never rises."""
+    _check_wave(t, v)
+    if v[0] >= level:
+        raise MeasureError(f"the waveform starts at {v[0]:g}, already at or above {level:g}")
+    for k in range(1, len(t)):
+        if v[k] >= level:
+            return t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1])
+    raise MeasureError(f"never rises through {level:g}")
+
+
+def ready_margin(t, vout, ready, final, band, level):
+    """(t_ready, t_band, margin): ready's rise through level, the time vout last entered band
+    (a share) of final, and t_ready - t_band, positive when ready comes after the output is good.
+
+    ready must stay above level from its rise to the end: a flag that drops again fails.
+    """
+    _check_wave(t, ready)
+    t_ready = rise_time(t, ready, level)
+    if any(b < level for a, b in zip(t, ready) if a > t_ready):
+        raise MeasureError(f"ready rose at {t_ready:g} and fell below {level:g} again")
+    t_band = t[0] + settle_time(t, vout, t[0], final, band)
+    return t_ready, t_band, t_ready - t_band

@@ -1,0 +1,3 @@
+module rail_ctrl (input logic clk
+  assign ready = ;
+endmodule
