@@ -137,3 +137,19 @@ the project's benches, on the schematic.
     extraction into multi-finger devices (widths, junction areas and perimeters added,
     shorted dummies dropped, every parasitic capacitor kept), and begin_rail.toml simulates
     that netlist; the transient operating point keeps 10 ns steps for 30 us as a fallback.
+24. **The stock flow stopped at the power grid.** PDN-0185 on the first rail_ctrl run: the
+    stock grid's TopMetal1 straps need about 55 um of core width, and a die sized from the
+    cell area was narrower. Fix: a 115 um square die with the core from 20 to 95 um
+    (flow/config.mk).
+25. **ready rose after half its count in the first d_cosim run.** 5 us after enable, not 10 us:
+    with the adc_bridge's in_low below in_high, a clock edge passes x between the two
+    thresholds, and 0 to x to 1 is two rising edges to Verilog. Fix: one threshold at VDDC/2
+    (benches/logic_startup.sp says why).
+26. **The reset test's unknown-output check failed on every sample.** In Icarus 13
+    `$isunknown` of a concatenation returned 1 whatever its bits were. Fix: the bench checks one
+    vector that holds every output.
+27. **The flow's slack read 0.** `worst_slack_cmd` printed 0 in the routed run; the slack script
+    reads `worst_slack -max` and `-min` instead, one library corner at a time.
+28. **The testbench did not compile on the routed netlist.** It overrode a parameter that the
+    synthesised netlist no longer has; it now runs the design's default count (501) and checks
+    it against its own constant.
