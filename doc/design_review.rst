@@ -79,8 +79,11 @@ that a row relies on; *low* is a documentation or method fault.
      - ``ready`` from an unsynchronised path
      - A runt on en_req raises ready while ldo_en stays low.
      - high
-     - ready and ldo_en come only from the synchronised request.
-     - ``logic`` bench with a runt: not built (``signoff/pending``, key ``logic``).
+     - ready and ldo_en come only from the synchronised request (``rtl/rail_ctrl.sv``);
+       every flop is reset.
+     - Row ``logic_bench`` (``tb/``: runts on en_req, a reset test that fails on any unknown
+       output); the fault ``rail_ctrl_ready_unsynced`` takes ready from the raw en_req and is
+       caught there.
    * - R9
      - Divider left out of the noise budget
      - About 22 uV at the output from the tap source resistance.
@@ -114,7 +117,9 @@ that a row relies on; *low* is a documentation or method fault.
      - A count shorter than the 10 us start-up at the highest clock.
      - high
      - At least 10 us plus one cycle at 50 MHz (501 cycles).
-     - Logic bench: not built (``signoff/pending``, key ``rail_ctrl_ready``).
+     - Row ``logic_bench`` (fails below 10.02 us from the synchronised request at 50 MHz);
+       own row ``logic_ready_margin``: rail_ctrl in Icarus through d_cosim enables the
+       transistor macro at tt and ss_cold, and ready must rise after VOUT is within 2 %.
    * - V1
      - Output cascode in triode, slow and hot at low supply
      - ss, 2.7 V, 125 C, 5 mA: PSRR 39.75 dB, VBN from a weak diode rose with temperature.
