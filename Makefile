@@ -6,6 +6,7 @@
 #   make layout     the drawn ea (build/layout/ea.gds and its .mag cells)
 #   make rules      the project's own LU.b and wide-metal check on that GDS
 #   make doc/ea_layout.png   the picture of the drawn ea
+#   make plots      the datasheet's plots (doc/*.png) from bench runs in build/plots
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,7 +16,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings clean
+.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings plots clean
 all: netlist
 netlist: $(NETLISTS)
 
@@ -81,6 +82,11 @@ CROSS_BENCHES := ls_vddc bias_start ea_dc ea_offset pass_ceiling trim_codes star
 crossings: setup netlist layout extracted
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ss_fastrc,ff_slowrc -j 8 \
 	  --out build/crossings | tee build/crossings.log
+
+# The datasheet's plots, committed: signoff sim runs of startup, loadstep, psrr, loop, noise
+# and trim (over temperature) into build/plots, drawn by doc/plots.py. Not part of test.
+plots: setup netlist layout extracted
+	$(PYTHON) doc/plots.py -j 2
 
 clean:
 	rm -rf build

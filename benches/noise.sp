@@ -26,6 +26,8 @@ foreach load 10u 1m 5m
   let vn_uvrms = onoise_total*1e6
   print vn_uvrms
   print all > noise_{$load}.txt
+  * the spectral density, for doc/plots.py
+  wrdata noise_spectrum_{$load}.dat noise1.onoise_spectrum
   destroy all
 end
 .endc

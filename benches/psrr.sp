@@ -23,5 +23,7 @@ ac dec 20 10 10meg
 meas ac vout_db find vdb(VOUT) at=1k
 let psrr_db = -vout_db
 print psrr_db
+* for doc/plots.py
+wrdata psrr.dat v(VOUT)
 .endc
 .end

@@ -15,11 +15,13 @@ Ven en_s 0 pwl(0 0 1u 0 1.002u {vddc})
 Ren en_s EN 2k
 Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT begin_rail
 Rload VOUT 0 240
-.save v(VOUT)
+.save v(VOUT) v(EN) v(xdut.xcore.run) v(xdut.xcore.ss) i(Vref)
 .tran 2n 20u
 .control
 run
 set wr_singlescale
 wrdata startup.dat v(VOUT)
+* for doc/plots.py
+wrdata startup_pins.dat v(EN) v(xdut.xcore.run) v(xdut.xcore.ss) i(Vref)
 .endc
 .end

@@ -60,6 +60,22 @@ def test_average_of_a_square_wave():
         measure.average(t, v, 0.0, 3.0)
 
 
+def test_source_charge_of_an_rc_charge():
+    # 0.6 V through 26 kOhm into 20 pF: tau 0.52 us, 12 pC once charged, supplied by the source,
+    # whose branch current i(V) is therefore negative.
+    tau, t = 26e3 * 20e-12, grid(10e-6, 20001)
+    i = [-0.6 / 26e3 * math.exp(-x / tau) for x in t]
+    assert measure.source_charge(t, i, 0.0, 10e-6) == pytest.approx(12e-12, rel=1e-3)
+    # Over the first tau alone, 1 - 1/e of it.
+    assert measure.source_charge(t, i, 0.0, tau) == pytest.approx(12e-12 * (1 - math.exp(-1)), rel=1e-3)
+    # Current into the source is charge taken back: a negative figure.
+    assert measure.source_charge(t, [-x for x in i], 0.0, 10e-6) == pytest.approx(-12e-12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.source_charge(t, i, 0.0, 20e-6)
+    with pytest.raises(MeasureError):
+        measure.source_charge(t, i[:-1], 0.0, 10e-6)
+
+
 @pytest.mark.parametrize("t, v", [([0, 1], [0]), ([1, 0], [0, 1]), ([0], [0])])
 def test_garbled_waveforms_fail(t, v):
     with pytest.raises(MeasureError):

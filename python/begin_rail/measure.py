@@ -68,6 +68,15 @@ def average(t, v, start, stop):
     return area / (stop - start)
 
 
+def source_charge(t, i, start, stop):
+    """Charge that a voltage source delivers from start to stop, in coulombs.
+
+    i is ngspice's branch current i(V), which flows into the source's + node, so a source that
+    supplies charge to the circuit gives a positive figure.
+    """
+    return -average(t, i, start, stop) * (stop - start)
+
+
 def settle_time(t, v, start, final, band):
     """Time from start until v stays within band (a share, 0.02 for 2%) of final.
 
