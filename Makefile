@@ -11,6 +11,7 @@
 #   make logic-gates   the same testbench on the routed netlist (zero delay; after make flow)
 #   make flow       rail_ctrl through the stock flow in build/flow (prints violations and slacks)
 #   make cosim      rail_ctrl compiled for ngspice's d_cosim (the logic_startup bench)
+#   make plots      the datasheet's plots (doc/*.png) from bench runs in build/plots
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -20,7 +21,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings clean logic logic-gates flow cosim
+.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings plots clean logic logic-gates flow cosim
 all: netlist
 netlist: $(NETLISTS)
 
@@ -105,6 +106,11 @@ CROSS_BENCHES := ls_vddc bias_start ea_dc ea_offset pass_ceiling trim_codes star
 crossings: setup netlist layout extracted
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ss_fastrc,ff_slowrc -j 8 \
 	  --out build/crossings | tee build/crossings.log
+
+# The datasheet's plots, committed: signoff sim runs of startup, loadstep, psrr, loop, noise
+# and trim (over temperature) into build/plots, drawn by doc/plots.py. Not part of test.
+plots: setup netlist layout extracted
+	$(PYTHON) doc/plots.py -j 2
 
 clean:
 	rm -rf build
