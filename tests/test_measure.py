@@ -193,3 +193,49 @@ def test_noise_contributions_bad_input():
         measure.noise_contributions(lines + ["onoise_total_n.x.nr1_thermal = nan?"])
     with pytest.raises(MeasureError):
         measure.noise_contributions([])
+
+
+EA_SCHEMATIC = """.subckt ea VIN VSS INP INN GATE VOUT ISNK ISRC ISENSE
+XMP1 X1 INP TAIL TAIL sg13_hv_pmos w=80u l=4u ng=8 m=1
+XMP2 X2 INN TAIL TAIL sg13_hv_pmos w=80u l=4u ng=8 m=1
+XMNS1 X1 NB VSS VSS sg13_hv_nmos w=30u l=20u ng=2 m=1
+XMNB NB NB VSS VSS sg13_hv_nmos w=10u l=20u ng=1 m=1
+XMNC2 GATE VBN X2 VSS sg13_hv_nmos w=80u l=1u ng=8 m=1
+XMPL2 Z2 Y1 VIN VIN sg13_hv_pmos w=80u l=4u ng=8 m=1
+XMPC1 Y1 VBP Z1 VIN sg13_hv_pmos w=80u l=1u ng=8 m=1
+XMNPB VBP NB VSS VSS sg13_hv_nmos w=3.5u l=32u ng=1 m=1
+.ends
+"""
+# the same devices as Magic names them, drain and source swapped on some
+EA_EXTRACTED = """.subckt ea VIN VSS INP INN GATE VOUT ISNK ISRC ISENSE
+XMF11 tail INP x1 tail sg13_hv_pmos w=8e-05 l=4u ng=8
+XMF10 tail INN x2
++ tail sg13_hv_pmos w=8e-05 l=4u ng=8
+XMF23 VSS nb x1 VSS sg13_hv_nmos w=3e-05 l=20u ng=2
+XMF40 VSS nb nb VSS sg13_hv_nmos w=1e-05 l=20u ng=1
+XMF16 x2 vbn GATE VSS sg13_hv_nmos w=8e-05 l=1u ng=8
+XMF8 VIN y1 z2 VIN sg13_hv_pmos w=8e-05 l=4u ng=8
+XMF4 z1 vbp y1 VIN sg13_hv_pmos w=8e-05 l=1u ng=8
+XMF33 VSS nb vbp VSS sg13_hv_nmos w=3.5e-06 l=32u ng=1
+X5 a b VSS rhigh l=40u w=0.5u
+.ends
+"""
+
+
+def test_ea_roles_same_for_schematic_and_extracted():
+    schematic = measure.ea_roles(EA_SCHEMATIC)
+    extracted = measure.ea_roles(EA_EXTRACTED)
+    assert schematic == {"xmp1": "ea_pair", "xmp2": "ea_pair", "xmns1": "ea_sinks", "xmnb": "ea_other",
+                         "xmnc2": "ea_cascodes", "xmpl2": "ea_loads", "xmpc1": "ea_cascodes", "xmnpb": "ea_other"}
+    assert [extracted[name] for name in ["xmf11", "xmf10", "xmf23", "xmf40", "xmf16", "xmf8", "xmf4", "xmf33"]] == \
+        list(schematic.values())
+    assert "x5" not in extracted
+
+
+def test_ea_roles_refuses_bad_netlists():
+    with pytest.raises(measure.MeasureError):
+        measure.ea_roles(EA_SCHEMATIC.replace(".subckt ea ", ".subckt other "))
+    with pytest.raises(measure.MeasureError):
+        measure.ea_roles(EA_SCHEMATIC.replace("XMP1 X1 INP TAIL TAIL", "XMP1 X1 INP TAIL"))
+    with pytest.raises(measure.MeasureError):
+        measure.ea_roles(".subckt ea A B\nX5 a b VSS rhigh l=40u w=0.5u\n.ends\n")

@@ -244,3 +244,54 @@ def ready_margin(t, vout, ready, final, band, level):
         raise MeasureError(f"ready rose at {t_ready:g} and fell below {level:g} again")
     t_band = t[0] + settle_time(t, vout, t[0], final, band)
     return t_ready, t_band, t_ready - t_band
+
+
+# ea devices by role, from their nets: (role, MOS type, gate nets, nets on the channel)
+EA_ROLES = [
+    ("ea_pair", "pmos", {"inp", "inn"}, None),
+    ("ea_sinks", "nmos", {"nb"}, [{"x1", "vss"}, {"x2", "vss"}]),
+    ("ea_loads", "pmos", {"y1"}, [{"z1", "vin"}, {"z2", "vin"}]),
+    ("ea_cascodes", "nmos", {"vbn"}, [{"x1", "y1"}, {"x2", "gate"}]),
+    ("ea_cascodes", "pmos", {"vbp"}, [{"z1", "y1"}, {"z2", "gate"}]),
+]
+
+
+def ea_roles(text):
+    """{device name: role} of the MOS devices in `.subckt ea`, schematic or extracted, named by
+    their nets alone (drain and source either way round); a device of no role is ea_other."""
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "ea"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].startswith("+") and lines:
+            lines[-1] += " " + line.lstrip("+ ")
+        elif inside:
+            lines.append(line)
+    if not lines:
+        raise MeasureError("no devices of .subckt ea in the netlist")
+    roles = {}
+    for line in lines:
+        words = line.lower().split()
+        kind = next((word for word in words if word in ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")), None)
+        if kind is None:
+            continue
+        nodes = words[1:words.index(kind)]
+        if len(nodes) != 4:
+            raise MeasureError(f"MOS {words[0]} has {len(nodes)} nodes, not 4")
+        drain, gate, source, _ = nodes
+        kind = kind[-4:]
+        role = "ea_other"
+        for name, want, gates, channels in EA_ROLES:
+            if kind == want and gate in gates and (channels is None or {drain, source} in channels):
+                role = name
+                break
+        roles[words[0]] = role
+    if not roles:
+        raise MeasureError("no MOS devices in .subckt ea")
+    return roles

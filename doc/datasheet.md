@@ -227,10 +227,10 @@ held. It stays at 16 without mismatch. The drawn `ea` is shown in `doc/ea_layout
 ## What is not met
 
 - **Output noise (stretch).** The integrated output noise is 90 to 202 uVrms over the corners
-  and loads, against a stretch limit of 60 uVrms. It is worst at ff_hot and 10 uA. The
-  amplifier makes 93 to 96 % of the noise power at tt (CI noise). On the amplifier's schematic
-  the PMOS loads gave 62 to 67 % and the NMOS sinks 23 to 29 %, because their gm is about nine
-  times that of the input pair (doc/failures.md 19). Below about 1 kHz the density falls as
+  and loads, against a stretch limit of 60 uVrms. It is worst at ff_hot and 10 uA. In the
+  extracted amplifier at tt (P noise, shares by device role) the PMOS loads give 62 to 67 % of
+  the noise power and the NMOS sinks 23 to 29 %, because their gm is about nine times that of
+  the input pair (doc/failures.md 19); the input pair gives 4.3 to 4.7 %. Below about 1 kHz the density falls as
   1/sqrt(f), so flicker noise dominates there (noise plot). The row is printed and gates
   nothing.
 - **Offset change with load.** The amplifier's input offset moves by 0.18 to 2.61 mV between

@@ -153,3 +153,9 @@ the project's benches, on the schematic.
 28. **The testbench did not compile on the routed netlist.** It overrode a parameter that the
     synthesised netlist no longer has; it now runs the design's default count (501) and checks
     it against its own constant.
+29. **Noise shares lost with the extracted ea.** `post_noise.py` found ea's devices by their
+    schematic names; the extraction names them by number, so 93 to 96 % of the noise power
+    fell under `ea_other` in CI at a112163. Fix: ea's devices are put in their role (pair,
+    sinks, loads, cascodes) by their nets, read from the netlist that ran (`ea_roles` in
+    measure.py, tested on both namings). On the extracted ea at tt the loads give 62 to 67 %
+    and the sinks 23 to 29 %, as on the schematic.
