@@ -159,3 +159,9 @@ the project's benches, on the schematic.
     sinks, loads, cascodes) by their nets, read from the netlist that ran (`ea_roles` in
     measure.py, tested on both namings). On the extracted ea at tt the loads give 62 to 67 %
     and the sinks 23 to 29 %, as on the schematic.
+30. **Two design targets of the budget table are missed, with no row failing.** The ea's DC
+    gain on the extracted ea alone (`ea_rise`, CI at a112163) is 50 dB at ff_hot, 56 dB at tt
+    and 63 dB at ss_cold, against a target of 70 dB; the trimmed-output rows hold at every
+    corner with it. The start-up loop lag is 1.8 to 3.8 us from SS at 98 % to VOUT within 2 %
+    (`make plots` runs), against a target of 0.5 us; VOUT follows the soft-start at a nearly
+    constant slope, and `startup` holds (7.49 us worst against 10 us). Neither was worked on.
