@@ -6,6 +6,7 @@
 #   make layout     the drawn ea (build/layout/ea.gds and its .mag cells)
 #   make rules      the project's own LU.b and wide-metal check on that GDS
 #   make doc/ea_layout.png   the picture of the drawn ea
+#   make trim-yield the trim yield through the model (doc/trim_yield.md)
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,7 +16,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings clean
+.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings trim-yield clean
 all: netlist
 netlist: $(NETLISTS)
 
@@ -81,6 +82,19 @@ CROSS_BENCHES := ls_vddc bias_start ea_dc ea_offset pass_ceiling trim_codes star
 crossings: setup netlist layout extracted
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ss_fastrc,ff_slowrc -j 8 \
 	  --out build/crossings | tee build/crossings.log
+
+# Trim yield through the model: mismatch samples of the model bench at tt (fixed seeds), then
+# parts drawn from their spread; the figures are kept in doc/trim_yield.md. Not part of test:
+# about 5 minutes on 2 cores. signoff sim exits 1 as model_agreement misses under mismatch (the
+# bench's ea and the macro's ea are separate draws); trim_yield reads every run's figures.
+YIELD_SAMPLES := 30
+YIELD_PARTS   := 10000
+trim-yield: setup netlist layout extracted
+	mkdir -p build/trim_yield
+	signoff sim signoff/begin_rail.toml model --corner tt --samples $(YIELD_SAMPLES) -j 2 --out build/trim_yield/runs \
+	  > build/trim_yield/sim.log; test $$? -le 1 || { tail -5 build/trim_yield/sim.log; exit 1; }
+	$(PYTHON) -m begin_rail.trim_yield build/trim_yield/runs/spec/model $(YIELD_SAMPLES) $(YIELD_PARTS) \
+	  | tee build/trim_yield/result.txt; test $${PIPESTATUS[0]} -eq 0
 
 clean:
 	rm -rf build

@@ -51,7 +51,11 @@ Vforce VOUT 0 dc 1.2 ac 1
 """
 
 # The divider's place is taken by an ideal beta (BETA) so that ea's offset is measured apart from
-# the divider's ratio; the divider's current stays as a conductance GDIV on VOUT.
+# the divider's ratio; the divider's current stays as a conductance GDIV on VOUT. With OPEN at 1
+# the feedback comes from VOUT through Lopen and Copen, which pass DC alone: an ac run at 0.1 mHz
+# then sees the loop open (attenuated by 4e14) and gives its DC gain. A tf of the closed loop
+# could not: at 120 dB its result was off by 1.5e-5, more than 1 / (A beta), in some mismatch
+# samples.
 FIXTURE = """* model bench: ea with its bias, pass, sense and soft-start (written by benches/model_bench.py)
 {common}
 Ben en_s 0 V=v(VDDC)
@@ -65,8 +69,11 @@ Xea VIN 0 INP SS GATE VOUT ISNK ISRC ISENSE ea
 Xpass VIN GATE VOUT RUN ISENSE pass
 Xcout VOUT 0 cout
 Vbeta BETA 0 0.5
-Bfb INP INJ V=v(BETA)*v(VOUT)
-Vinj INJ 0 0
+Vopen OPEN 0 0
+Lopen VOUT VDC 1e18
+Copen VDC 0 1e3
+Bfb INP INJ V=v(BETA)*(v(OPEN)*v(VDC) + (1-v(OPEN))*v(VOUT))
+Vinj INJ 0 dc 0 ac 1
 Vgdiv GDIV 0 0
 Vctl CTL 0 1
 Bload VOUT 0 I={load}*tanh(v(VOUT)/0.05) + v(GDIV)*v(VOUT)
@@ -188,15 +195,21 @@ def fixture_run(spice, corner, folder, beta, rdiv):
     vos = {load: values[("v(inp)", point)] - values[("v(ss)", point)] for load, point in LOADS.items()}
     vout = {load: values[("v(vout)", point)] for load, point in LOADS.items()}
 
-    # Open-loop gain from the closed loop's transfer H = dVOUT/dVinj = -A / (1 + A beta).
+    # Open-loop gain -VOUT / (INP - INN) at 0.1 mHz, loop opened by OPEN. Up to 150 dB (a
+    # mismatch sample) its dominant pole comes near 0.1 mHz: the DC gain is |A|^2 / Re(A), exact
+    # for one pole. Some mismatch samples at 1 mA give it negative (model.loop_gain).
     gain = {}
+    spice.send(["alter vopen dc=1", "alter vref acmag=0"])
     for load, point in LOADS.items():
-        spice.send([f"alter vctl dc={point / 10}", "tf v(vout) vinj"])
-        transfer = ask(spice, ["transfer_function"])[("transfer_function", None)]
+        spice.send([f"alter vctl dc={point / 10}", "ac lin 1 0.1m 0.1m", "let ratio = v(vout)/(v(inp)-v(ss))",
+                    "let gain_re = -real(ratio)", "let gain_im = -imag(ratio)"])
+        values = ask(spice, ["gain_re", "gain_im"])
         spice.send(["destroy all"])
-        gain[load] = -transfer / (1 + transfer * beta[16])
-        if not gain[load] > 0:
-            raise RuntimeError(f"ea bench, {load}: dVOUT/dVinj = {transfer:.6g} gives no negative feedback")
+        real, quadrature = values[("gain_re", None)], values[("gain_im", None)]
+        if not abs(quadrature) < abs(real):
+            raise RuntimeError(f"ea bench, {load}: open-loop gain {real:.6g} {quadrature:+.6g}j at 0.1 mHz is no DC gain")
+        gain[load] = model.loop_gain((real * real + quadrature * quadrature) / real, beta[16])
+    spice.send(["alter vopen dc=0", "alter vref acmag=1"])
 
     low, high = LINE
     last = round((high - low) / 0.1)
@@ -213,7 +226,7 @@ def fixture_run(spice, corner, folder, beta, rdiv):
 
     path = os.path.join(folder, "ea_noise.txt")
     spice.send(["reset", f"alter vin dc={corner['vin']}", f"alter vbeta dc={beta[16]:.9f}", f"alter vgdiv dc={1 / rdiv:.6e}",
-                "alter vctl dc=1",
+                "alter vopen dc=0", "alter vctl dc=1",
                 f"noise v(vout) vref {NOISE}", "setplot noise1", f"wrdata {path} inoise_spectrum", "destroy all"])
     return vos, vout, gain, line, spectrum(path)
 
@@ -286,7 +299,7 @@ def main():
     print(f"rdiv_kohm = {rdiv / 1e3:.3f}")
     for load in LOADS:
         print(f"vos_{load}_mv = {vos[load] * 1e3:.4f}")
-        print(f"gain_{load}_db = {20 * math.log10(gain[load]):.2f}")
+        print(f"gain_{load} = {gain[load]:.5g}")
         print(f"vout_bench_{load}_v = {vout_bench[load]:.6f}")
     print(f"line_uv_per_v = {line * 1e6:.3f}")
     for (code, load), volts in macro.items():

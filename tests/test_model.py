@@ -36,6 +36,14 @@ def test_finite_gain_lowers_an_output_above_the_bench():
     assert model.output(0.6, 0.0, 0.52, 1000, 1.2) > 0.6 / 0.52
 
 
+def test_a_negative_gain_turns_the_term_over():
+    # A regenerative inner loop: the input error rises with the output, 1.25 V * 0.48 - 0.6 =
+    # +50 mV / 1000 above the bench's.
+    volts = model.output(0.6, 0.0, 0.48, -1000, 1.2)
+    assert volts == pytest.approx(0.5988 / 0.479, abs=1e-9)
+    assert volts > 0.6 / 0.48
+
+
 def test_line_term_moves_the_input_error():
     # 1 mV/V over +0.3 V is +0.3 mV at the input, +0.6 mV out at beta 1/2.
     assert model.output(0.6, 0.0, 0.5, HUGE, 1.2, line=1e-3, dvin=0.3) == pytest.approx(1.2006, abs=1e-9)
@@ -43,7 +51,8 @@ def test_line_term_moves_the_input_error():
 
 
 @pytest.mark.parametrize("change", [{"vref": None}, {"vos": "1m"}, {"beta": float("nan")}, {"beta": 0.0},
-                                    {"beta": 1.5}, {"gain": 0.0}, {"gain": -100.0}, {"vout_bench": None},
+                                    {"beta": 1.5}, {"gain": 0.0}, {"gain": 1.9}, {"gain": -1.9},
+                                    {"gain": "1e4"}, {"vout_bench": None},
                                     {"line": True}])
 def test_missing_or_garbled_parameter_fails(change):
     values = {"vref": 0.6, "vos": 0.0, "beta": 0.5, "gain": 1e4, "vout_bench": 1.2, "line": 0.0}
@@ -166,3 +175,58 @@ def test_levels_and_conditions_are_checked():
         bench.check({("v(run)", 0): 1.6}, {("v(run)", 0): True}, 3.3, "here")
     with pytest.raises(RuntimeError, match="vin"):
         bench.check(values, {("v(vin)", 0): 2.7}, 3.3, "here")
+
+
+# TRIM YIELD
+
+from begin_rail import trim_yield  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "yield_runs")
+
+
+def test_cholesky_rebuilds_its_matrix():
+    matrix = [[4.0, 2.0, 0.4], [2.0, 5.0, 1.0], [0.4, 1.0, 3.0]]
+    lower = trim_yield.cholesky(matrix)
+    rebuilt = [[sum(lower[i][k] * lower[j][k] for k in range(3)) for j in range(3)] for i in range(3)]
+    assert rebuilt == [pytest.approx(row) for row in matrix]
+    assert lower[0][0] == pytest.approx(2.0) and lower[1][0] == pytest.approx(1.0) and lower[1][1] == pytest.approx(2.0)
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.cholesky([[1.0, 2.0], [2.0, 1.0]])
+
+
+def test_covariance_of_known_rows():
+    rows = [[1.0, 2.0], [3.0, 6.0], [5.0, 10.0]]
+    assert trim_yield.covariance(rows) == [[4.0, 8.0], [8.0, 16.0]]
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.covariance(rows[:2])
+
+
+def test_yield_of_the_case_runs():
+    result = trim_yield.run(CASES, 5, 2000)
+    assert result["samples"] == 5 and result["parts"] == 2000
+    # The samples' vos at 1 mA are 1, -1, 1, -1 and 0 mV: sigma 1 mV.
+    assert result["sigma_vos_mv"][1] == pytest.approx(1.0, rel=1e-6)
+    assert result["out_of_range"] == 0 and result["over_limit"] == 0
+    assert result["error_worst_pct"] < 1.0
+
+
+def test_yield_refuses_missing_or_garbled_runs(tmp_path):
+    with pytest.raises(trim_yield.YieldError, match="expected samples"):
+        trim_yield.run(CASES, 4, 10)
+    with pytest.raises(trim_yield.YieldError, match="expected samples"):
+        trim_yield.run(CASES, 6, 10)
+    with pytest.raises(trim_yield.YieldError, match="can't read"):
+        trim_yield.run(str(tmp_path), 5, 10)
+    with pytest.raises(trim_yield.YieldError, match="not a figure"):
+        trim_yield.read_figures(os.path.join(HERE, "cases", "yield_error.log"))
+    with pytest.raises(trim_yield.YieldError, match="no figure"):
+        trim_yield.parameters({"vos_1m_mv": 0.0}, "here")
+
+
+def test_yield_command_prints_figures_and_fails_on_bad_input(capsys):
+    assert trim_yield.main([CASES, "5", "100"]) == 0
+    printed = capsys.readouterr().out
+    assert "parts = 100\n" in printed and "yield_loss_pct = 0.000\n" in printed
+    assert trim_yield.main([CASES, "4", "100"]) == 2
+    assert trim_yield.main([CASES, "five", "100"]) == 2
+    assert trim_yield.main([CASES]) == 2

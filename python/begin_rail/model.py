@@ -2,8 +2,8 @@
 
 vos is the ea's input error (INP - INN) that its bench measures with the loop closed at a load,
 at an output vout_bench and supply vin_bench. gain is the loop's open-loop DC gain from
-INP - INN to VOUT at that load (VOUT falls as INP rises), line the change of vos with VIN.
-beta is VFB / VOUT of the divider and tap mux at a code.
+INP - INN to VOUT at that load, counted positive where VOUT falls as INP rises; line is the
+change of vos with VIN. beta is VFB / VOUT of the divider and tap mux at a code.
 """
 
 import math
@@ -26,11 +26,22 @@ def number(value, what, positive=False):
 
 # DC OUTPUT
 
+def loop_gain(gain, beta):
+    """The open-loop gain, checked to hold the loop: |gain beta| above 1.
+
+    It may be negative where ea's ISENSE share closes a regenerative inner loop at DC (some
+    mismatch samples at 1 mA); the closed loop then still holds its point."""
+    gain = number(gain, "loop gain")
+    if not abs(gain * beta) > 1:
+        raise ModelError(f"loop gain {gain!r} times beta {beta!r} is not above 1")
+    return gain
+
+
 def input_error(vos, gain, vout, vout_bench, line=0.0, dvin=0.0):
     """ea input error at an output and supply other than the offset bench's.
 
     A higher output needs a lower GATE, so INP - INN falls by (vout - vout_bench) / gain."""
-    gain = number(gain, "loop gain", positive=True)
+    gain = loop_gain(gain, 1.0)
     return number(vos, "vos") - (number(vout, "vout") - number(vout_bench, "vout_bench")) / gain \
         + number(line, "line") * number(dvin, "dvin")
 
@@ -41,7 +52,7 @@ def output(vref, vos, beta, gain, vout_bench, line=0.0, dvin=0.0):
     beta = number(beta, "beta", positive=True)
     if beta >= 1:
         raise ModelError(f"beta: {beta!r} is not a divider ratio")
-    gain = number(gain, "loop gain", positive=True)
+    gain = loop_gain(gain, beta)
     error = number(vos, "vos") + number(line, "line") * number(dvin, "dvin")
     return (vref + error + number(vout_bench, "vout_bench") / gain) / (beta + 1 / gain)
 
