@@ -1,10 +1,9 @@
 """model bench: the output model's parameters from block runs, the model, and the whole macro.
 
 Three ngspice runs in pipe mode at the row's corner, one circuit each: the divider and tap mux
-(beta per code, its resistance, its noise at FB), ea with its bias, pass, sense and soft-start
-in a loop closed by an ideal beta (offset, loop gain and line at each load, input noise), and
-the whole macro (VOUT at codes 0, 16 and 31 by 10 uA, 1 mA and 5 mA; its .noise). Prints err_mv,
-the largest |model - transistors| of VOUT, and the integrated noise of model and macro.
+(beta at codes 0, 16 and 31, its resistance, its noise at FB), ea with its bias, pass, sense and
+soft-start in a loop closed by an ideal beta (offset and loop gain at 10 uA, 1 mA and 5 mA, line
+at 1 mA, input noise), and the whole macro (VOUT at the three codes by the three loads, .noise).
 """
 
 import math
@@ -199,7 +198,7 @@ def fixture_run(spice, corner, folder, beta, rdiv):
     # mismatch sample) its dominant pole comes near 0.1 mHz: the DC gain is |A|^2 / Re(A), exact
     # for one pole. Some mismatch samples at 1 mA give it negative (model.loop_gain).
     gain = {}
-    spice.send(["alter vopen dc=1", "alter vref acmag=0"])
+    spice.send(["alter vopen dc=1", "alter vref acmag=0", "alter vin acmag=0"])
     for load, point in LOADS.items():
         spice.send([f"alter vctl dc={point / 10}", "ac lin 1 0.1m 0.1m", "let ratio = v(vout)/(v(inp)-v(ss))",
                     "let gain_re = -real(ratio)", "let gain_im = -imag(ratio)"])
@@ -209,7 +208,7 @@ def fixture_run(spice, corner, folder, beta, rdiv):
         if not abs(quadrature) < abs(real):
             raise RuntimeError(f"ea bench, {load}: open-loop gain {real:.6g} {quadrature:+.6g}j at 0.1 mHz is no DC gain")
         gain[load] = model.loop_gain((real * real + quadrature * quadrature) / real, beta[16])
-    spice.send(["alter vopen dc=0", "alter vref acmag=1"])
+    spice.send(["alter vopen dc=0", "alter vref acmag=1", "alter vin acmag=1"])
 
     low, high = LINE
     last = round((high - low) / 0.1)
