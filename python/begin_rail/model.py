@@ -29,8 +29,8 @@ def number(value, what, positive=False):
 def loop_gain(gain, beta):
     """The open-loop gain, checked to hold the loop: |gain beta| above 1.
 
-    It may be negative where ea's ISENSE share closes a regenerative inner loop at DC (some
-    mismatch samples at 1 mA); the closed loop then still holds its point."""
+    It may be negative where a path inside ea and pass is regenerative at DC (a third of the
+    mismatch samples at tt, 1 mA); the closed loop then still holds its point."""
     gain = number(gain, "loop gain")
     if not abs(gain * beta) > 1:
         raise ModelError(f"loop gain {gain!r} times beta {beta!r} is not above 1")
@@ -73,7 +73,7 @@ def part_beta(code, mismatch, systematic=0.0):
 
 
 def trimmed(vref, vos, mismatch, gain, vout_bench, systematic=0.0, trim_load="1m"):
-    """(code, volts) that the production trim holds for a part, trimmed at trim_load.
+    """The code that the production trim holds for a part, trimmed at trim_load.
 
     vos maps each load to the part's input error there; the trim procedure sees the model's
     output at each code it asks for. Outside the trim range it raises trim.TrimError."""

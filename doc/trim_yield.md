@@ -76,7 +76,7 @@ measurement at 1 mA.
   not check which path it is, although the ISENSE share is the likely one. The model now
   accepts a negative gain wherever |A beta| is above 1. The gain term of the model is about
   1 uV at the ea input at 1 mA in these samples, and 24 uV at most in the corner runs
-  (ff_hot, 10 uA, gain 1,940).
+  (ff_hot, 10 uA, gain 1,950).
 
 Note that `model_agreement` misses in mismatch samples (0.8 to 32 mV over the 30 samples of the
 last run). The reason is that the bench's ea and divider are drawn apart from the macro's. The row has no samples, and the yield uses only the block figures.
