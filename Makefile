@@ -12,6 +12,7 @@
 #   make flow       rail_ctrl through the stock flow in build/flow (prints violations and slacks)
 #   make cosim      rail_ctrl compiled for ngspice's d_cosim (the logic_startup bench)
 #   make plots      the datasheet's plots (doc/*.png) from bench runs in build/plots
+#   make trim-yield the trim yield through the model (doc/trim_yield.md)
 SHELL      := bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -21,7 +22,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings plots clean logic logic-gates flow cosim
+.PHONY: all netlist setup run test pytest signoff layout extracted rules crossings plots clean logic logic-gates flow cosim trim-yield
 all: netlist
 netlist: $(NETLISTS)
 
@@ -111,6 +112,19 @@ crossings: setup netlist layout extracted
 # and trim (over temperature) into build/plots, drawn by doc/plots.py. Not part of test.
 plots: setup netlist layout extracted
 	$(PYTHON) doc/plots.py -j 2
+
+# Trim yield through the model: mismatch samples of the model bench at tt (fixed seeds), then
+# parts drawn from their spread; the figures are kept in doc/trim_yield.md. Not part of test:
+# about 5 minutes on 2 cores. signoff sim exits 1 as model_agreement misses under mismatch (the
+# bench's ea and the macro's ea are separate draws); trim_yield reads every run's figures.
+YIELD_SAMPLES := 30
+YIELD_PARTS   := 10000
+trim-yield: setup netlist layout extracted
+	mkdir -p build/trim_yield
+	signoff sim signoff/begin_rail.toml model --corner tt --samples $(YIELD_SAMPLES) -j 2 --out build/trim_yield/runs \
+	  > build/trim_yield/sim.log; test $$? -le 1 || { tail -5 build/trim_yield/sim.log; exit 1; }
+	$(PYTHON) -m begin_rail.trim_yield build/trim_yield/runs/spec/model $(YIELD_SAMPLES) $(YIELD_PARTS) \
+	  | tee build/trim_yield/result.txt; test $${PIPESTATUS[0]} -eq 0
 
 clean:
 	rm -rf build
