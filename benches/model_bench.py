@@ -1,11 +1,3 @@
-"""model bench: the output model's parameters from block runs, the model, and the whole macro.
-
-Three ngspice runs in pipe mode at the row's corner, one circuit each: the divider and tap mux
-(beta at codes 0, 16 and 31, its resistance, its noise at FB), ea with its bias, pass, sense and
-soft-start in a loop closed by an ideal beta (offset and loop gain at 10 uA, 1 mA and 5 mA, line
-at 1 mA, input noise), and the whole macro (VOUT at the three codes by the three loads, .noise).
-"""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""Post script of logic_startup: ready_margin_us (ready after VOUT is within 2%) from logic_startup.dat."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Compiles and runs rail_ctrl's testbench in Icarus; prints its figures or exits non-zero."""
-
 import argparse
 import os
 import pathlib

@@ -1,5 +1,3 @@
-"""Tests of the control logic's measurements: the flow's figures, the bench's log, ready against VOUT."""
-
 import importlib.util
 import math
 import pathlib

@@ -1,5 +1,3 @@
-"""Tests of the output model and of the model bench's reading of ngspice's answers."""
-
 import importlib.util
 import math
 import os

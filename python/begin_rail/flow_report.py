@@ -1,9 +1,3 @@
-"""Figures of rail_ctrl's stock-flow run: routing violations and the worst slack at each corner.
-
-Reads the detailed router's DRC report and metrics, and one OpenSTA log a corner
-(flow/slack.tcl). Raises FlowReportError when a file is missing, garbled or incomplete.
-"""
-
 import json
 import math
 import re

@@ -1,11 +1,3 @@
-"""Output model of begin-rail: DC output, trimmed error and output noise from block parameters.
-
-vos is the ea's input error (INP - INN) that its bench measures with the loop closed at a load,
-at an output vout_bench and supply vin_bench. gain is the loop's open-loop DC gain from
-INP - INN to VOUT at that load, counted positive where VOUT falls as INP rises; line is the
-change of vos with VIN. beta is VFB / VOUT of the divider and tap mux at a code.
-"""
-
 import math
 
 from . import trim
@@ -25,6 +17,9 @@ def number(value, what, positive=False):
 
 
 # DC OUTPUT
+# vos: ea input error (INP - INN) with the loop closed at a load, at an output vout_bench and
+# its bench's supply. gain: open-loop DC gain from INP - INN to VOUT, positive where VOUT falls
+# as INP rises. line: change of vos with VIN. beta: VFB / VOUT of divider and tap mux at a code.
 
 def loop_gain(gain, beta):
     """The open-loop gain, checked to hold the loop: |gain beta| above 1.

@@ -1,13 +1,3 @@
-"""Trim yield through the output model: parts drawn from the model bench's mismatch samples.
-
-Command line: `python -m begin_rail.trim_yield RUNS SAMPLES PARTS`, RUNS being the folder of the
-model bench's runs from `signoff sim ... model --corner tt --samples SAMPLES` (RUNS/tt and
-RUNS/tt_sample_1 to _SAMPLES, each with its command.log). Each part gets ea input errors at 10 uA, 1 mA and 5 mA and a divider
-ratio error drawn together from the samples' covariance about the nominal run, is trimmed at
-1 mA and 3.3 V by the production procedure, and is judged at the three loads and 2.7, 3.3 and
-3.6 V. A missing run, figure or garbled line is an error with exit status 2.
-"""
-
 import math
 import os
 import random
@@ -88,6 +78,9 @@ def draw(nominal, lower, rng):
     return [mean + sum(lower[i][k] * normal[k] for k in range(i + 1)) for i, mean in enumerate(nominal)]
 
 
+# Each part gets ea input errors at 10 uA, 1 mA and 5 mA and a divider ratio error, drawn
+# together from the samples' covariance about the nominal run; it is trimmed at 1 mA and 3.3 V
+# by the production procedure and judged at the three loads and 2.7, 3.3 and 3.6 V.
 def run(folder, count, parts):
     nominal, loop = parameters(read_figures(os.path.join(folder, "tt", "command.log")), "tt")
     names = sorted((name for name in os.listdir(folder) if re.fullmatch(r"tt_sample_\d+", name)),
