@@ -165,3 +165,22 @@ the project's benches, on the schematic.
     corner with it. The start-up loop lag is 1.8 to 3.8 us from SS at 98 % to VOUT within 2 %
     (`make plots` runs), against a target of 0.5 us; VOUT follows the soft-start at a nearly
     constant slope, and `startup` holds (7.49 us worst against 10 us). Neither was worked on.
+31. **The model bench's first ngspice runs.** `.noise` after an `op` in the same pipe-mode run
+    crashed ngspice ("incomplete CKTunsetup"): the bench now resets before `noise` and applies
+    its `alter`s again, since `reset` undoes them. `.noise` called its input source "not in
+    circuit" when the name was given in mixed case: names are lower case. The loop gain from a
+    closed-loop `tf` lost its resolution above about 100 dB (off by 1.5e-5, more than
+    1/(A beta)), and 10 of 30 mismatch samples stopped: the bench now opens the loop through a
+    large inductor and capacitor and takes the gain from an ac run at 0.1 mHz, with VIN's ac
+    source at zero there. `trim_yield.py` first stopped on a NameError in its printing step;
+    a test of its command line was added.
+32. **Negative open-loop DC gain in some mismatch samples.** The model bench's ea fixture gives
+    a negative open-loop DC gain at 1 mA in 10 of 30 samples at tt (-5.5e6 to -5.8e4), and a
+    positive one in every nominal corner run: with mismatch, a path inside ea and pass (the
+    ISENSE share is the likely one; not traced) makes the output conductance at GATE slightly
+    negative, so the open loop has a real pole in the right half plane far below 1 Hz. The
+    outer loop gain is some 1e5 times larger than that conductance, so the closed loop holds
+    its point: `loadstep` with 6 mismatch samples at tt (`signoff sim ... loadstep --corner tt
+    --samples 6`) settled in 2.2 to 2.3 us after the step and 4.2 to 4.5 us after the release in
+    every sample, as in the nominal run. Above that pole the loop's phase is the same, so
+    phase margins are unchanged. The model accepts a negative gain where |A beta| > 1.
