@@ -182,5 +182,7 @@ the project's benches, on the schematic.
     outer loop gain is some 1e5 times larger than that conductance, so the closed loop holds
     its point: `loadstep` with 6 mismatch samples at tt (`signoff sim ... loadstep --corner tt
     --samples 6`) settled in 2.2 to 2.3 us after the step and 4.2 to 4.5 us after the release in
-    every sample, as in the nominal run. Above that pole the loop's phase is the same, so
+    every sample, as in the nominal run (which of those six draws of the whole macro has a
+    negative gain was not measured; at one in three, all six positive has a chance of 9 %).
+    Above that pole the loop's phase is the same, so
     phase margins are unchanged. The model accepts a negative gain where |A beta| > 1.
