@@ -15,7 +15,11 @@ reference at code 16, about 0.25 % a step); the code is chosen on the tester at 
 and 1 mA by `python/begin_rail/trim.py` and then held. A beta-multiplier bias on rppd, with
 its own start-up branch, releases the pass gate and the soft-start only once its current is
 up and VIN has passed a lockout level at which the loop can regulate. The level shifters
-force the enable path low when VDDC is lost.
+force the enable path low when VDDC is lost. The control logic `rail_ctrl` (SystemVerilog,
+the kit's 1.2 V standard cells through the stock OpenROAD flow) synchronises the enable
+request, drives EN, holds the trim code and raises `ready` after the start-up count. A Python
+model (`python/begin_rail/model.py`) predicts the DC output and its noise from block
+simulations. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -51,16 +55,19 @@ simulates its extracted netlist; the other leaves are simulated as schematics.
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone of this repository on
-2026-12-25 (commit a112163, which differs from 4138501 only in the main job's sample count; its `signoff run` on `signoff/begin_rail.toml` and
-`signoff/ea.toml`: every corner, 20 fixed-seed mismatch samples where a row asks). View:
-every leaf a transistor schematic with junction areas and estimated wire loads, except `ea`,
-which is simulated from its layout as extracted by Magic (capacitance only, its fingers merged
-back into multi-finger devices by `layout/merge_fingers.py`). No figure comes from the model,
-which is not built. Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot (ff, 3.6 V,
-125 C); the trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V. Verdicts: SIGNOFF
-OPEN for begin_rail (everything that fails is in `signoff/pending`; not signed off), SIGNOFF
-PASS for ea (DRC, LVS and its own row on the extracted netlist). The whole `.ci/run` took
-796 s on 8 cores (883 s at 4138501, with the same figures).
+2026-12-25 (commit c76aa75; its `signoff run` on `signoff/begin_rail.toml` and
+`signoff/ea.toml`: every corner, 20 fixed-seed mismatch samples where a row asks). View,
+unless a row says otherwise: every leaf a transistor schematic with junction areas and
+estimated wire loads, except `ea`, which is simulated from its layout as extracted by Magic
+(capacitance only, its fingers merged back into multi-finger devices by
+`layout/merge_fingers.py`). signoff's own table calls these rows "on the schematic"; its
+netlists folder holds the extracted `ea` (`signoff/pending`, key `view_label`). Figures marked
+model come from `python/begin_rail/model.py` with parameters simulated at the same corner.
+Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot (ff, 3.6 V, 125 C); the
+trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V. Verdicts: SIGNOFF OPEN for
+begin_rail (22 of 23 rows met; the one that fails, `ea_offset_load`, is in `signoff/pending`;
+not signed off), SIGNOFF PASS for ea (DRC, LVS and its own row on the extracted netlist). The
+whole `.ci/run` took 1042 s (17 min 22 s) on 8 cores.
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
@@ -73,8 +80,10 @@ PASS for ea (DRC, LVS and its own row on the extracted netlist). The whole `.ci/
 | iq: 10 uA load, tt | at most 60 uA | 28.7 uA | tt | met |
 | undershoot: 100 uA to 5 mA, 1 us edges | at most 200 mV | 65.5 mV | ff_hot | met, extracted ea |
 | psrr: 1 kHz, 5 mA | at least 40 dB | 60.3 dB | ff_hot | met |
-| model_agreement | at most 3 mV | none | | pending: the model is not built |
-| logic_bench, logic_route, logic_slack_slow, logic_slack_fast | 0, 0, >= 0 ns, >= 0 ns | none | | pending: the control logic is not built |
+| model_agreement: DC output, model against transistors, codes 0/16/31 by 10 uA/1 mA/5 mA | at most 3 mV | 0.0019 mV | ff_hot (0.0014 tt, 0.0015 ss_cold) | met, model and transistors |
+| logic_bench: rail_ctrl's self-checking bench in Icarus | 0 failures | 0 of 1,512,693 checks | | met, RTL |
+| logic_route: stock flow, routing violations | 0 | 0 | | met, routed |
+| logic_slack_slow, logic_slack_fast: worst setup or hold slack, 50 MHz, 5 % derate | at least 0 ns | 0.584 ns, 0.128 ns | slow (1.08 V, 125 C), fast (1.32 V, -40 C) libraries | met, routed |
 | noise (stretch) | below 60 uVrms | 202 uVrms | ff_hot, 10 uA (90 to 202 over the corners and loads) | missed (stretch, gates nothing; pending) |
 | power_down (stretch) | below 100 nA | 40.2 nA | ff_hot, 125 C | met |
 | own: ea_sign, GATE rise for INP 6 mV over INN (R1) | at least 0.1 V | 2.09 V | ss_cold | met |
@@ -84,6 +93,7 @@ PASS for ea (DRC, LVS and its own row on the extracted netlist). The whole `.ci/
 | own: rhigh_noise, one unit's .noise over sqrt(4kTR) (R9) | 0.9 to 1.1 | 1.096 | tt | met |
 | own: ls_vddc_loss, Y 26 us after VDDC is lost with A high (V4) | at most 0.2 V | 0.7 uV | ff_hot | met |
 | own: psrr_ss_hot, PSRR at ss, 2.7 V, 125 C (V1) | at least 40 dB | 49.9 dB | ss_cold at 125 C | met |
+| own: logic_ready_margin, rail_ctrl (Icarus through d_cosim) enables the macro; ready after VOUT is within 2 %, 5 mA (S2) | at least 0 us | 2.51 us | ss_cold (5.20 tt) | met |
 | own: ea_offset_load, change of the ea's input offset over 10 uA to 5 mA, 20 samples (R3) | at most 0.75 mV | 2.61 mV | tt, sample 13 | missed: pending |
 | ea.toml: ea_rise, GATE rise of ea alone for INP from INN - 3 mV to INN + 3 mV | at least 1.0 V | 1.66 V | ff_hot | met, extracted |
 
@@ -91,37 +101,57 @@ Other figures of that run: untrimmed output at code 16 (the trim bench's first m
 7.26 mV sigma over the 20 samples at tt (15.2 mV with the first cut's amplifier); start-up
 overshoot 5 to 33 mV; after a load step the output settles to 1% within 2.5 us, and after the
 release within 4.6 us, but it dips by up to 115 mV below its level after the release at ff_hot
-(doc/failures.md 17). The planted faults (`bias_r1_short` in begin_rail.toml, caught by iq;
-`ea_no_sink_ring` in ea.toml, caught by the kit DRC's LU.b) were both caught.
+(doc/failures.md 17); ready rises 10.02 us after the synchronised request at 50 MHz (logic
+bench). The model's ea parameters come from ea with its bias, pass and sense in a loop closed
+by an ideal ratio, so `model_agreement` checks how the model splits the output into its terms
+more than any simplified physics. Output noise at 1 mA, code 16: model 129.5, 110.4 and 158.5 uVrms, macro's `.noise`
+126.4, 106.0 and 156.2 uVrms at tt, ss_cold and ff_hot (model bench). Every planted fault was
+caught: `bias_r1_short` (iq), `tapmux_select_swapped` (trim_monotonic; it swaps the model's
+beta at codes 0 and 31), `rail_ctrl_ready_unsynced` (logic_bench) in begin_rail.toml, and
+`ea_no_sink_ring` (the kit DRC's LU.b) in ea.toml.
+
+Trim yield (model; `make trim-yield`, not in CI, doc/trim_yield.md): of 10,000 parts drawn
+from 30 mismatch samples of the model bench at tt, none falls outside the 5-bit range or
+above 1 % after trim; the worst trimmed error is 0.634 %. Temperature and process are not
+drawn there.
 
 ## Tools
 
 The project needs, on PATH: `ngspice` (45, with the kit's OSDI models), `xschem`, `magic`,
-`make`, `python3` (3.11; `make` installs pytest and klayout from `requirements.txt`), the IHP
-SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), and `signoff`, the machine's
-sign-off command (`signoff help`). `signoff run` prints the verdict on its last line; only a
-last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fails
-stands in `signoff/pending`, each with its reason; that is where this project stands now.
+`iverilog` and `vvp` (Icarus 13), `yosys`, `openroad` and `sta`, `make`, `python3` (3.11;
+`make` installs pytest, klayout and matplotlib from `requirements.txt`), the IHP SG13G2 kit
+under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), OpenROAD-flow-scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`), and `signoff`, the machine's sign-off command (`signoff help`).
+`signoff run` prints the verdict on its last line; only a last line of **SIGNOFF PASS** is
+signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`, each
+with its reason; that is where this project stands now.
 
 ## Commands
 
-    make run     # the main job: the macro at the typical corner, trim and every row's bench, results printed
-    make test    # every test: pytest, the own layout rule check, then signoff run on each configuration in signoff/
+    make run     # the main job: every row's bench at the typical corner (the macro, trim, model, logic and its flow), results printed
+    make test    # every test: pytest, the own layout and divider rule checks, then signoff run on each configuration in signoff/
 
 Both install the Python packages of `requirements.txt` first. `.ci/run` installs the Debian
 packages it needs and runs `make test`. `make` alone netlists the leaves into `build/spice/`;
-`make layout` draws `ea` into `build/layout/`; `make crossings` runs each block's shortest
-bench at the crossings of the ranges that the locked corners miss (doc/crossings.md).
+`make layout` draws `ea` into `build/layout/`; `make logic` and `make flow` run rail_ctrl's
+testbench and its stock flow alone; `make crossings` runs each block's shortest bench at the
+crossings of the ranges that the locked corners miss (doc/crossings.md); `make plots` remakes
+the datasheet's plots; `make trim-yield` runs the trim yield through the model
+(doc/trim_yield.md). The last three are not part of `make test`.
 
 ## Files
 
 `xschem/` leaves; `spice/` top level; `layout/` the Magic script of `ea`, the GDS post-step
 for rhigh, the own rule check and the layout picture script; `benches/` ngspice decks, their
-post scripts, the trim bench (`trim_bench.py`) and the crossings configuration;
-`python/begin_rail/` the trim procedure (`trim.py`), the divider's design values and the
-benches' measurements (`measure.py`); `tests/` pytest, with the project's own inputs in
-`tests/cases/` and the planted faults in `tests/faults/`; `signoff/` the two configurations
-(`begin_rail.toml`, kind models, and `ea.toml`, kind analog for the drawn `ea`), the locked
-limits (an unchanged copy of the specification's lock) and `pending`; `doc/` the review table
-(`design_review.rst`), the design failures met on the way (`failures.md`) and the crossing
-runs (`crossings.md`).
+post scripts, the trim and model benches (`trim_bench.py`, `model_bench.py`), the d_cosim
+start-up run of rail_ctrl with the macro, and the crossings configuration;
+`python/begin_rail/` the trim procedure (`trim.py`), the output model (`model.py`) and the
+trim yield (`trim_yield.py`), the divider's design values and rule check, the benches'
+measurements (`measure.py`) and the flow's report reader; `rtl/` rail_ctrl; `tb/` its
+testbench with a cycle model; `flow/` its stock-flow script and constraints; `tests/` pytest,
+with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/`;
+`signoff/` the two configurations (`begin_rail.toml`, kind models, and `ea.toml`, kind analog
+for the drawn `ea`), the locked limits (an unchanged copy of the specification's lock) and
+`pending`; `doc/` the datasheet (`datasheet.md`) and its plots (`plots.py`), the review table
+(`design_review.rst`), the design failures met on the way (`failures.md`), the crossing runs
+(`crossings.md`) and the trim yield (`trim_yield.md`).

@@ -10,8 +10,9 @@ held. A beta-multiplier bias with its own start-up branch releases the pass gate
 soft-start only once its current is up and VIN has passed a lockout level. EN and TRIM are
 1.2 V logic inputs, shifted to VIN inside the macro.
 
-The Python model of the output error and the control logic `rail_ctrl` are not in this
-datasheet yet.
+The control logic `rail_ctrl` sequences the enable and holds the trim code, and a Python model
+predicts the DC output and its noise from block simulations. Both are described after the
+analog characteristics.
 
 ## Pins
 
@@ -50,13 +51,16 @@ macro is enabled has not been simulated.
 Every figure below is a simulation in ngspice with the kit's models, and all of them share
 one view. Every leaf is a transistor schematic with junction areas and estimated wire loads,
 except `ea`, which is simulated from its Magic layout as extracted (capacitance only, fingers
-merged back by `layout/merge_fingers.py`). No figure comes from the model. The runs are:
+merged back by `layout/merge_fingers.py`). No figure of the analog tables comes from the
+model. The runs are:
 
 - **CI**: `.ci/run` on a clean clone at commit a112163, that is `signoff run` of
   `signoff/begin_rail.toml` and `signoff/ea.toml` at every corner, with 20 fixed-seed mismatch
   samples where a row asks.
 - **X**: the crossing runs of doc/crossings.md (`make crossings` at commit 4138501), one run
   each without mismatch.
+- **CI4**: `.ci/run` on a clean clone at commit c76aa75. Its figures equal those of CI for every
+  row that both runs hold, and it adds the rows of the model and the control logic.
 - **P**: `make plots` (`doc/plots.py`) on the circuit of commit a1bc1f8, whose decks differ
   only by the `.save` and `wrdata` lines that the plots read. Its figures at the three corners
   equal those of CI.
@@ -132,6 +136,67 @@ The load regulation is worst at ff_hot, 125 C and 3.6 V, where the output at 10 
 | Charge drawn from VREF at each enable | EN edge to 20 us, through 10 kOhm | 10.8 | 11.8 | 13.1 | pC | P startup |
 | Peak current from VREF at enable | as above | 15.6 | 19.4 | 24.5 | uA | P startup |
 | VREF current once settled, magnitude | average over 18 to 20 us, EN edge at 1 us | | 0.04 | 0.11 | nA | P startup |
+
+## Control logic rail_ctrl
+
+`rtl/rail_ctrl.sv` runs from a clock of 1 to 50 MHz on the 1.2 V VDDC domain and drives EN and
+TRIM4 to TRIM0 of the macro. Every flop is reset by rst_n.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 1 to 50 MHz |
+| rst_n | input | Asynchronous reset, active low |
+| en_req | input | Enable request, asynchronous; taken through a two-flop synchroniser |
+| trim_d[4:0] | input | Trim code to write |
+| trim_we | input | Writes trim_d into trim_q, until the lock |
+| trim_lock | input | Locks trim_q until the next reset; a write in the same cycle is refused |
+| ldo_en | output | To EN; one flop after the synchronised request |
+| trim_q[4:0] | output | To TRIM4 to TRIM0; 16 after reset |
+| ready | output | High after a count of 501 cycles from the synchronised request, and low one cycle before ldo_en falls |
+
+The count of 501 cycles is 10.02 us at 50 MHz, so ready follows the 10 us start-up limit at
+the highest clock, and a slower clock only lengthens it. ready is the AND of the synchronised
+request and the count's flop, which lets it fall one cycle ahead of ldo_en. It should be
+sampled with clk, since it can glitch at the one edge where the request falls as the count
+completes.
+
+| Figure | Value | Run |
+|---|---|---|
+| Testbench failures (random and directed sequences, runts on en_req, trim lock, reset test with no unknown output) | 0 of 1,512,693 checks | CI4 logic_bench, RTL in Icarus |
+| Synchronised request to ready, 50 MHz | 10.02 us | CI4 logic bench |
+| en_req edge to ready, 50 MHz | 10.054 us | CI4 logic bench |
+| Routing violations after the stock flow | 0 | CI4 logic_route |
+| Worst slack, slow library (1.08 V, 125 C), 50 MHz, 5 % derate | 0.584 ns | CI4 logic_slack_slow |
+| Worst slack, fast library (1.32 V, -40 C), 50 MHz, 5 % derate | 0.128 ns | CI4 logic_slack_fast |
+| ready after VOUT is within 2 % of its final value, 5 mA, rail_ctrl in Icarus through d_cosim driving EN through a kit buffer | 5.20 us at tt, 2.51 us at ss_cold | CI4 logic_ready_margin, schematic leaves with ea extracted |
+
+The worst slack at both corners is a hold path. The flow runs on a 115 um square die; the stock
+power grid needs about 55 um of core width.
+
+## Output model
+
+`python/begin_rail/model.py` gives the DC output as beta VOUT = VREF + Vos, where Vos is the
+ea's input error at the load, corrected for the output and supply against its bench's point
+through the loop gain and the line term, and beta is the divider and tap mux ratio at the
+code. The output noise is the ea's input noise and the divider's noise at FB, added as powers
+and divided by beta. The `model` bench simulates the divider and tap mux at codes 0, 16 and 31,
+and ea with its bias, pass, sense and soft-start in a loop closed by an ideal ratio at 10 uA,
+1 mA and 5 mA, at the row's corner. It then runs the model and simulates the whole macro at
+the same nine points.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Largest DC output error of the model against the macro | 0.0014 mV | 0.0015 mV | 0.0019 mV | CI4 model_agreement |
+| Output noise at 1 mA, code 16, model | 129.5 uVrms | 110.4 uVrms | 158.5 uVrms | CI4 model bench (model) |
+| Output noise at 1 mA, code 16, macro's .noise | 126.4 uVrms | 106.0 uVrms | 156.2 uVrms | CI4 model bench |
+| ea input error, 10 uA / 1 mA / 5 mA | 0.61 / -0.15 / -0.25 mV | 0.10 / -0.06 / -0.13 mV | 2.85 / -0.49 / -0.44 mV | CI4 model bench |
+| Loop DC gain, 10 uA / 1 mA / 5 mA | 12,100 / 1.5e6 / 3.2e5 | 99,800 / 1.3e6 / 2.9e5 | 1,950 / 6.7e5 / 3.4e5 | CI4 model bench |
+
+Because the ea's parameters come from a fixture that holds the same netlists, the agreement
+shows how the model splits the output into its terms more than any simplified physics.
+Through the model, 10,000 parts drawn from 30 mismatch samples at tt all trim within 1 %, with
+a worst trimmed error of 0.634 % (`make trim-yield`, doc/trim_yield.md). That estimate does not
+draw temperature or process.
 
 ## Start-up sequence
 
@@ -230,8 +295,8 @@ held. It stays at 16 without mismatch. The drawn `ea` is shown in `doc/ea_layout
   and loads, against a stretch limit of 60 uVrms. It is worst at ff_hot and 10 uA. In the
   extracted amplifier at tt (P noise, shares by device role) the PMOS loads give 62 to 67 % of
   the noise power and the NMOS sinks 23 to 29 %, because their gm is about nine times that of
-  the input pair (doc/failures.md 19); the input pair gives 4.3 to 4.7 %. Below about 1 kHz the density falls as
-  1/sqrt(f), so flicker noise dominates there (noise plot). The row is printed and gates
+  the input pair (doc/failures.md 19); the input pair gives 4.3 to 4.7 %. Below about 1 kHz
+  the density falls as 1/sqrt(f), so flicker noise dominates there (noise plot). The row is printed and gates
   nothing.
 - **Offset change with load.** The amplifier's input offset moves by 0.18 to 2.61 mV between
   10 uA and 5 mA over 20 samples at tt, and by up to 5.67 mV at ff_slowrc, against a budget of
@@ -242,7 +307,9 @@ held. It stays at 16 without mismatch. The drawn `ea` is shown in `doc/ea_layout
   corners, and settles to 1 % within 4.6 us (doc/failures.md 17). The cause is the filtered
   share of the pass current that biases the amplifier, whose change moves the cascode nodes
   and couples into GATE through the compensation capacitor.
+- **Two design targets.** The ea's DC gain on its own is 50 to 63 dB over the corners against a
+  target of 70 dB, and VOUT lags the soft-start by 1.8 to 3.8 us against a target of 0.5 us
+  (doc/failures.md 30). No row fails on either.
 
 The noise and the offset change stand in `signoff/pending`. The dip has no limit of its own
-in the specification; `loadstep` prints it as `undershoot_release_mv`. The rows of the model
-and of the control logic are pending too, since neither is built.
+in the specification; `loadstep` prints it as `undershoot_release_mv`.
