@@ -47,7 +47,7 @@ that a row relies on; *low* is a documentation or method fault.
        2.61 mV at the input over 20 samples at tt, against 0.75 mV from the budget
        (doc/failures.md 18): open.
      - Own row ``ea_offset_load`` (bench ``ea_offset``, 20 samples, tt), pending;
-       ``vout_trimmed_mismatch``.
+       ``vout_trimmed_mismatch``; the ``model`` bench takes Vos at 10 uA, 1 mA and 5 mA.
    * - R4
      - Divider pole near the 5 mA crossover
      - ss_cold, 5 mA, codes 0 and 31: tap source resistance and FB capacitance.
@@ -144,8 +144,9 @@ that a row relies on; *low* is a documentation or method fault.
      - As V2. Noise is now 90 to 202 uVrms over the corners and loads (105 to 175 at tt),
        loads 62 to 67% and sinks 23 to 29% of the power: the stretch limit is not reached
        (doc/failures.md 19).
-     - ``noise`` prints shares by block at every corner; stretch row ``noise`` (pending,
-       key ``noise_stretch``).
+     - ``noise`` prints shares by block, and ea's by device role, at every corner (the
+       extracted ea's devices are put in their role by their nets, doc/failures.md 29);
+       stretch row ``noise`` (pending, key ``noise_stretch``).
    * - V4
      - Level shifter holds EN high when VDDC is lost
      - Y stays at 2.7 to 3.5 V 26 us after VDDC goes with A high.
