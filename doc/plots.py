@@ -184,18 +184,20 @@ def plot_loop():
 
 
 # SUPPLY REJECTION
+def psrr_curve(run):
+    f, real, imag = columns("corners", "psrr", run, "psrr.dat", 3)
+    # VIN carries 1 V of AC: the rejection is 1/|VOUT|.
+    db = [-20 * math.log10(abs(complex(x, y))) for x, y in zip(real, imag)]
+    return f, db, printed("corners", "psrr", run, "run.log")["psrr_db"]
+
+
 def plot_psrr():
     figure, axes = plt.subplots(figsize=(7, 4.2))
     for corner in CORNERS:
-        f, real, imag = columns("corners", "psrr", corner, "psrr.dat", 3)
-        # VIN carries 1 V of AC: the rejection is 1/|VOUT|.
-        db = [-20 * math.log10(abs(complex(x, y))) for x, y in zip(real, imag)]
-        at_1k = printed("corners", "psrr", corner, "run.log")["psrr_db"]
+        f, db, at_1k = psrr_curve(corner)
         axes.semilogx(f, db, color=COLOURS[corner], label=f"{CORNER_NAMES[corner]}: {at_1k:.1f} dB at 1 kHz")
     # The own row psrr_ss_hot: ss_cold's process, passives and supply at 125 C.
-    f, real, imag = columns("corners", "psrr", "ss_cold_temp_125", "psrr.dat", 3)
-    db = [-20 * math.log10(abs(complex(x, y))) for x, y in zip(real, imag)]
-    at_1k = printed("corners", "psrr", "ss_cold_temp_125", "run.log")["psrr_db"]
+    f, db, at_1k = psrr_curve("ss_cold_temp_125")
     axes.semilogx(f, db, color=COLOURS["ss_cold"], linestyle="--", label=f"ss, 2.7 V, 125 C: {at_1k:.1f} dB at 1 kHz")
     axes.axhline(40, color="black", linestyle="--", linewidth=0.8, label="limit at 1 kHz, 40 dB")
     axes.axvline(1e3, color="0.6", linewidth=0.8)

@@ -226,10 +226,7 @@ def rise_time(t, v, level):
     _check_wave(t, v)
     if v[0] >= level:
         raise MeasureError(f"the waveform starts at {v[0]:g}, already at or above {level:g}")
-    for k in range(1, len(t)):
-        if v[k] >= level:
-            return t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1])
-    raise MeasureError(f"never rises through {level:g}")
+    return t[0] + time_to_fraction(t, v, t[0], 1.0, level)
 
 
 def ready_margin(t, vout, ready, final, band, level):
