@@ -67,7 +67,9 @@ Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ff_hot (ff, 3.6 V, 125 C)
 trimmed-output rows also run at -40/27/125 C and 2.7/3.3/3.6 V. Verdicts: SIGNOFF OPEN for
 begin_rail (22 of 23 rows met; the one that fails, `ea_offset_load`, is in `signoff/pending`;
 not signed off), SIGNOFF PASS for ea (DRC, LVS and its own row on the extracted netlist). The
-whole `.ci/run` took 1042 s (17 min 22 s) on 8 cores.
+whole `.ci/run` took 1042 s (17 min 22 s) on 8 cores. A last clean-clone `.ci/run` at
+commit 8b5411f (since c76aa75: docs, the header of `signoff/pending`, and two measurement
+helpers that now share code) gave the same worst figure for every row, in 1080 s.
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
