@@ -1,6 +1,6 @@
 * bias_start: bias cell start-up, from an enable edge and on a slow supply ramp
-* A: bias loaded by its next stage (ea with the pass sense on ISENSE, inputs at 0.6 V, VOUT
-*    held at 1.2 V), VIN at vdd;
+* A: bias loaded by its next stage (ea with the pass on GATE, inputs at 0.6 V, VOUT held at
+*    1.2 V), VIN at vdd;
 *    EN rises at 1 us (2 ns edge, 2 kOhm) into an ls, whose ENH/ENBH drive the bias.
 * B: the same with EN high and VIN ramping from 0 to vdd over 0..100 us.
 * C: the whole macro with EN high on the same VIN ramp (design review R5): VOUT must never
@@ -26,20 +26,20 @@ Rena en_a ENA 2k
 Xlsa VINA VDDC 0 ENA ENHA ENBHA ls
 Xba VINA 0 ENHA ENBHA ISNKA ISRCA RUNA RUNBA bias
 Vma ISRCA ISRCA_ea 0
-Xea_a VINA 0 inpa inpa GATEA_ VOUTA ISNKA ISRCA_ea ISENSEA ea
+Xea_a VINA 0 inpa inpa GATEA_ VOUTA ISNKA ISRCA_ea ea
 Vinpa inpa 0 0.6
 Vouta VOUTA 0 1.2
-Xpa VINA GATEA_ VOUTA RUNA ISENSEA pass
+Xpa VINA 0 GATEA_ VOUTA RUNA pass
 * B
 Vinb VINB 0 pwl(0 0 100u {vdd})
 Renb VDDC ENB 2k
 Xlsb VINB VDDC 0 ENB ENHB ENBHB ls
 Xbb VINB 0 ENHB ENBHB ISNKB ISRCB RUNB_ RUNBB bias
 Vmb ISRCB ISRCB_ea 0
-Xea_b VINB 0 inpb inpb GATEB_ VOUTB ISNKB ISRCB_ea ISENSEB ea
+Xea_b VINB 0 inpb inpb GATEB_ VOUTB ISNKB ISRCB_ea ea
 Vinpb inpb 0 0.6
 Voutb VOUTB 0 1.2
-Xpb VINB GATEB_ VOUTB RUNB_ ISENSEB pass
+Xpb VINB 0 GATEB_ VOUTB RUNB_ pass
 * C
 Vinc VINC 0 pwl(0 0 100u {vdd})
 Renc VDDC ENC 2k

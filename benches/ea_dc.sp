@@ -1,6 +1,6 @@
 * ea_dc: the error amplifier's DC sign (design review R1): GATE must rise with INP
-* ea with its real neighbours: bias (EN high through an ls), the pass device on GATE and the
-* sense feedback on ISENSE, VOUT held at 1.2 V. INN at 0.6 V; INP swept 0.596..0.604 V.
+* ea with its real neighbours: bias (EN high through an ls) and the pass device on GATE, VOUT
+* held at 1.2 V. INN at 0.6 V; INP swept 0.596..0.604 V.
 * gate_rise_v = GATE(INP = INN + 3 mV) - GATE(INP = INN - 3 mV): positive for the right sign,
 * and several hundred mV for a gain above 60 dB.
 * 100 GOhm from every node to ground (ngspice rshunt), at most 36 pA a node; VOUT reads
@@ -14,8 +14,8 @@ Vvddc VDDC 0 {vddc}
 Ren VDDC EN 2k
 Xls VIN VDDC 0 EN ENH ENBH ls
 Xb VIN 0 ENH ENBH ISNK ISRC RUN RUNB bias
-Xea VIN 0 INP INN GATE VOUT ISNK ISRC ISENSE ea
-Xp VIN GATE VOUT RUN ISENSE pass
+Xea VIN 0 INP INN GATE VOUT ISNK ISRC ea
+Xp VIN 0 GATE VOUT RUN pass
 Vout VOUT 0 1.2
 Vinn INN 0 0.6
 Vinp INP 0 0.6

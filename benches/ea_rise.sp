@@ -1,7 +1,6 @@
 * ea_rise: the ea alone, GATE rise for INP above INN, DC gain and input offset
 * Bias currents from the bias cell, enabled by its high-side inputs tied to the rails. The pass
-* gate is a capacitor to VIN (it draws no DC current), VOUT is held at 1.2 V, and ISENSE carries
-* no sense current (the lightest load). INN at 0.6 V and INP swept across it, both through
+* gate is a capacitor to VIN (it draws no DC current) and VOUT is held at 1.2 V. INN at 0.6 V and INP swept across it, both through
 * 10 kOhm as VREF enters.
 * gate_rise_v = GATE(INP = INN + 3 mV) - GATE(INP = INN - 3 mV): positive for the right sign.
 * gain_db is the mean slope of GATE from VIN - 1.25 V to VIN - 0.75 V; offset_mv is INP - INN
@@ -12,7 +11,7 @@
 .param gate_lo={vdd-1.25} gate_mid={vdd-1} gate_hi={vdd-0.75}
 Vin VIN 0 {vdd}
 Xb VIN 0 VIN 0 ISNK ISRC RUN RUNB bias
-Xea VIN 0 INP INN GATE VOUT ISNK ISRC ISENSE ea
+Xea VIN 0 INP INN GATE VOUT ISNK ISRC ea
 Cgate GATE VIN 0.3p
 Vout VOUT 0 1.2
 Vinn inn_s 0 0.6

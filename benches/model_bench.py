@@ -47,7 +47,7 @@ Vforce VOUT 0 dc 1.2 ac 1
 # then sees the loop open (attenuated by 4e14) and gives its DC gain. A tf of the closed loop
 # could not: at 120 dB its result was off by 1.5e-5, more than 1 / (A beta), in some mismatch
 # samples.
-FIXTURE = """* model bench: ea with its bias, pass, sense and soft-start (written by benches/model_bench.py)
+FIXTURE = """* model bench: ea with its bias, pass and soft-start (written by benches/model_bench.py)
 {common}
 Ben en_s 0 V=v(VDDC)
 Ren en_s EN 2k
@@ -56,8 +56,8 @@ Xbias VIN 0 ENH ENBH ISNK ISRC RUN RUNB bias
 Vref vref_s 0 dc 0.6 ac 1
 Rref vref_s VREF 10k noisy=0
 Xss VIN 0 VREF SS RUN RUNB softstart
-Xea VIN 0 INP SS GATE VOUT ISNK ISRC ISENSE ea
-Xpass VIN GATE VOUT RUN ISENSE pass
+Xea VIN 0 INP SS GATE VOUT ISNK ISRC ea
+Xpass VIN 0 GATE VOUT RUN pass
 Xcout VOUT 0 cout
 Vbeta BETA 0 0.5
 Vopen OPEN 0 0

@@ -31,8 +31,8 @@ Xbias VIN VSS ENH ENBH ISNK ISRC RUN RUNB bias
 Xss VIN VSS VREF SS RUN RUNB softstart
 
 * Error amplifier (Ahuja-compensated folded cascode) and pass device.
-Xea   VIN VSS FBA SS GATEA VOUT ISNK ISRC ISENSE ea
-Xpass VIN GATE VOUT RUN ISENSE pass
+Xea   VIN VSS FBA SS GATEA VOUT ISNK ISRC ea
+Xpass VIN VSS GATE VOUT RUN pass
 Xcout VOUT VSS cout
 
 * Feedback: rhigh string with 32 taps and its Ctop/Cbot compensation; the tap mux picks one.
@@ -42,12 +42,39 @@ Xmux T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + FB D0 D1 D2 D3 D4 DB0 DB1 DB2 DB3 DB4 VSS tapmux
 
-* Estimated wire loads on the nets between blocks that are not drawn yet (wire capacitance,
-* about 0.1 fF/um of Metal2 at 0.3 um over substrate plus fringe; lengths from the floorplan
-* estimate of a macro about 300 um x 400 um, the 600 pF cout being most of its area). None sits
-* inside a leaf. The loads on ea's ports (GATE, FB, SS, ISENSE, ISNK, ISRC) went when ea was
-* drawn: its extracted netlist carries its own wiring.
-* RUN/RUNB: bias to pass pull-up and soft-start, ~300 um each.
-Cw_run   RUN    VSS 40f
+* ESTIMATED WIRE LOADS
+* The routes between blocks, which no leaf's netlist holds (the extracted ea holds only its own
+* wiring); they stay until the level that routes them is drawn and extracted. Lengths are from
+* the floorplan estimate in doc/datasheet.md (an 880 um x 790 um outline, cout's 73 cmim units
+* below a strip of the other blocks); Metal2 at about 0.1 fF/um, 0.15 fF/um where shielded.
+* None sits inside a leaf.
+* GATE: ea output to the pass, ~90 um, and the gate strap along its 50 fingers, ~75 um
+Cw_gate  GATE   VSS 20f
+* FB: tap mux to ea's INP and back to Ctop/Cbot, ~150 um, shielded
+Cw_fb    FB     VSS 25f
+* SS: soft-start to ea's INN across the divider, ~250 um
+Cw_ss    SS     VSS 25f
+* ISNK, ISRC: bias placed above ea, ~50 um each
+Cw_isnk  ISNK   VSS 5f
+Cw_isrc  ISRC   VSS 5f
+* RUN: bias to the pass pull-up, ~300 um, and to the soft-start, ~400 um
+Cw_run   RUN    VSS 70f
+* RUNB: bias to the soft-start, ~400 um
 Cw_runb  RUNB   VSS 40f
+* VREF: pin beside the soft-start, ~50 um
+Cw_vref  VREF   VSS 5f
+* ENH, ENBH: enable level shifter at the pins to the bias, ~300 um each
+Cw_enh   ENH    VSS 30f
+Cw_enbh  ENBH   VSS 30f
+* D4..D0, DB4..DB0: trim level shifters to the tap mux, ~300 um each
+Cw_d4    D4     VSS 30f
+Cw_d3    D3     VSS 30f
+Cw_d2    D2     VSS 30f
+Cw_d1    D1     VSS 30f
+Cw_d0    D0     VSS 30f
+Cw_db4   DB4    VSS 30f
+Cw_db3   DB3    VSS 30f
+Cw_db2   DB2    VSS 30f
+Cw_db1   DB1    VSS 30f
+Cw_db0   DB0    VSS 30f
 .ends begin_rail_core

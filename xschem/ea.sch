@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
+
 T {ea: sg13_hv PMOS-input folded cascode, GATE rises with INP (FB on INP, SS on INN).
 Ahuja compensation: CC from VOUT into X2, the source of the output-side NMOS cascode MNC2.
-Every branch is a copy of one PMOS reference (ISNK) that carries ISNK + ISRC + 7/16 of the filtered ISENSE (capped), so tail, sinks,
-loads and cascode biases scale together with load. Light load, tt: reference 2.3 uA, tail 0.7, sinks 6.9 + 6.9, cascodes 6.5 + 6.5.
-Outer loop at light load: crossover beta*gm1/CC below p2 ~ gm_pass*CC/(C_gate*C_L) (gm_pass least at 10 uA).
-Inner loop VOUT -> CC -> X2 -> MNC2 -> GATE -> pass at heavy load: crossing gm_pass*CC/(C_L*C_gate) below gm_c/CC.
-So a weak-inversion pair at a small tail (gm1 ~7.7 uS, flat over the corners with the rppd bias), gm_c raised with load by the share
-(x3 from 10 uA to 5 mA), and CC between the two bounds. The ISENSE share is filtered (RF, CF) so its own loop stays slow.}  -400 -800 0 0 0.3 0.3 {}
+Every current is a fixed copy of the bias cell's ISNK (tail, VBN replica) or ISRC (NB: sinks, VBP replica); nothing follows the load.
+The light-load bound (p2 ~ gm_pass*CC/(C_gate*C_L) above twice the crossover) and the inner-loop bound at 5 mA
+(gm_pass*CC^2/(C_L*C_gate*gm_c) <= 0.7) fix gm_c/gm1; the 20 uA minimum load in pass lifts gm_pass at light load, so gm_c
+needs 9 uA a branch. Sinks and loads carry rppd degeneration, wide and long, so their referred mismatch stays near the pair's.} -400 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=INP}
@@ -20,209 +19,189 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=GATE}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=VOUT}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=ISNK}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=ISRC}
-C {iopin.sym} -400 -160 0 0 {name=p9 lab=ISENSE}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ISNK}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ISNK}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VIN}
-T {MPB 10/10: reference diode; carries ISNK + ISRC + the ISENSE share (2.3 uA at light load, tt; 10 uA at 5 mA)} 60 -20 0 0 0.2 0.2 {}
+T {MPB 5/10: reference diode, ISNK (1.15 uA at tt) from the bias cell} 60 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MNR l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l5 lab=ISRC}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ISRC}
-C {lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
-T {MNR 2/8: diode taking ISRC from bias; gate voltage of the limiter MNIL} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPT l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l5 lab=VIN}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ISNK}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=TAIL}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VIN}
+T {MPT 4/10: tail 0.8 x ISNK (0.92 uA): gm1 about 7.5 uS, and I_tail/CC 0.28 V/us at ss_cold for the start-up ramp} 60 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNRC l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l9 lab=ISNK}
-C {lab_pin.sym} -20 400 0 0 {name=l10 lab=ISRC}
-C {lab_pin.sym} 20 430 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l12 lab=VSS}
-T {MNRC 2/8: 1:1 copy of ISRC into the reference} 60 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MP1 l=5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l9 lab=TAIL}
+C {lab_pin.sym} -20 400 0 0 {name=l10 lab=INP}
+C {lab_pin.sym} 20 430 0 0 {name=l11 lab=X1}
+C {lab_pin.sym} 20 400 0 0 {name=l12 lab=TAIL}
+T {MP1 60/5: input pair near weak inversion, 300 um2 (0.26 mV a device); own well at TAIL} 60 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNI l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l13 lab=ISENSE}
-C {lab_pin.sym} -20 600 0 0 {name=l14 lab=ISENSE}
-C {lab_pin.sym} 20 630 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l16 lab=VSS}
-T {MNI 16/4: diode taking ISENSE (0.1 uA at 10 uA load to 33 uA at 5 mA)} 60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP2 l=5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l13 lab=TAIL}
+C {lab_pin.sym} -20 600 0 0 {name=l14 lab=INN}
+C {lab_pin.sym} 20 630 0 0 {name=l15 lab=X2}
+C {lab_pin.sym} 20 600 0 0 {name=l16 lab=TAIL}
+T {MP2 60/5: input pair, matched to MP1} 60 580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNIC l=4u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l17 lab=NIL}
-C {lab_pin.sym} -20 800 0 0 {name=l18 lab=ISF}
-C {lab_pin.sym} 20 830 0 0 {name=l19 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNB l=11u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l17 lab=ISRC}
+C {lab_pin.sym} -20 800 0 0 {name=l18 lab=ISRC}
+C {lab_pin.sym} 20 830 0 0 {name=l19 lab=SB}
 C {lab_pin.sym} 20 800 0 0 {name=l20 lab=VSS}
-T {MNIC 7/4: 7/16 of the filtered ISENSE into the reference: every branch x4.4 at 5 mA, so gm_c follows the pass gm (inner loop)} 60 780 0 0 0.2 0.2 {}
+T {MNB 8/11: sink reference diode on ISRC (1.15 uA), RB under it at the sinks' degeneration} 60 780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNIL l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l21 lab=ISNK}
-C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=ISRC}
-C {lab_pin.sym} 20 1030 0 0 {name=l23 lab=NIL}
-C {lab_pin.sym} 20 1000 0 0 {name=l24 lab=VSS}
-T {MNIL 32/8 on the ISRC gate: caps the share near 16 x ISRC, so a pass in dropout (sense current far above 33 uA)
-cannot push the folding nodes above the input pair's range and latch GATE low} 60 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MNS1 l=11u w=68u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l21 lab=X1}
+C {lab_pin.sym} 680 0 0 0 {name=l22 lab=ISRC}
+C {lab_pin.sym} 720 30 0 0 {name=l23 lab=S1}
+C {lab_pin.sym} 720 0 0 0 {name=l24 lab=VSS}
+T {MNS1 68/11: sink 8.5 x MNB (9.8 uA); long, 750 um2, over RS1} 760 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MPT l=10u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l25 lab=VIN}
-C {lab_pin.sym} 680 0 0 0 {name=l26 lab=ISNK}
-C {lab_pin.sym} 720 30 0 0 {name=l27 lab=TAIL}
-C {lab_pin.sym} 720 0 0 0 {name=l28 lab=VIN}
-T {MPT 3/10: tail 0.3 x reference (0.7 uA at light load, tt): gm1 ~7.7 uS keeps the 10 uA crossover below the output pole pair} 760 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=MNS2 l=11u w=68u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 170 0 0 {name=l25 lab=X2}
+C {lab_pin.sym} 680 200 0 0 {name=l26 lab=ISRC}
+C {lab_pin.sym} 720 230 0 0 {name=l27 lab=S2}
+C {lab_pin.sym} 720 200 0 0 {name=l28 lab=VSS}
+T {MNS2 68/11: sink, matched to MNS1} 760 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 200 0 0 {name=MP1 l=4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 170 0 0 {name=l29 lab=TAIL}
-C {lab_pin.sym} 680 200 0 0 {name=l30 lab=INP}
-C {lab_pin.sym} 720 230 0 0 {name=l31 lab=X1}
-C {lab_pin.sym} 720 200 0 0 {name=l32 lab=TAIL}
-T {MP1 80/4: input pair, W/L 20 in weak inversion (gm/I ~22 at light load), 320 um2 for offset (~0.25 mV a device); own well at TAIL} 760 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=MNC1 l=1u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 370 0 0 {name=l29 lab=Y1}
+C {lab_pin.sym} 680 400 0 0 {name=l30 lab=VBN}
+C {lab_pin.sym} 720 430 0 0 {name=l31 lab=X1}
+C {lab_pin.sym} 720 400 0 0 {name=l32 lab=VSS}
+T {MNC1 36/1: NMOS cascode, diode side, matched to MNC2} 760 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 400 0 0 {name=MP2 l=4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 370 0 0 {name=l33 lab=TAIL}
-C {lab_pin.sym} 680 400 0 0 {name=l34 lab=INN}
-C {lab_pin.sym} 720 430 0 0 {name=l35 lab=X2}
-C {lab_pin.sym} 720 400 0 0 {name=l36 lab=TAIL}
-T {MP2 80/4: input pair, matched to MP1} 760 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 600 0 0 {name=MNC2 l=1u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 570 0 0 {name=l33 lab=GATE}
+C {lab_pin.sym} 680 600 0 0 {name=l34 lab=VBN}
+C {lab_pin.sym} 720 630 0 0 {name=l35 lab=X2}
+C {lab_pin.sym} 720 600 0 0 {name=l36 lab=VSS}
+T {MNC2 36/1: output cascode and Ahuja current buffer, gm_c 0.17 mS at every load (tt)} 760 580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 600 0 0 {name=MPN l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 570 0 0 {name=l37 lab=VIN}
-C {lab_pin.sym} 680 600 0 0 {name=l38 lab=ISNK}
-C {lab_pin.sym} 720 630 0 0 {name=l39 lab=NB}
-C {lab_pin.sym} 720 600 0 0 {name=l40 lab=VIN}
-T {MPN 10/10: 1 x reference into the sink reference NB} 760 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=MPL1 l=5u w=280u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 770 0 0 {name=l37 lab=P1}
+C {lab_pin.sym} 680 800 0 0 {name=l38 lab=Y1}
+C {lab_pin.sym} 720 830 0 0 {name=l39 lab=Z1}
+C {lab_pin.sym} 720 800 0 0 {name=l40 lab=VIN}
+T {MPL1 280/5: load near weak inversion for a low Vdsat (GATE at VIN - 0.46 V, ff_hot, 10 uA), 1400 um2 against mismatch} 760 780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=MNB l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 770 0 0 {name=l41 lab=NB}
-C {lab_pin.sym} 680 800 0 0 {name=l42 lab=NB}
-C {lab_pin.sym} 720 830 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 720 800 0 0 {name=l44 lab=VSS}
-T {MNB 10/20: sink reference diode} 760 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MPL2 l=5u w=280u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l41 lab=P2}
+C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=Y1}
+C {lab_pin.sym} 1420 30 0 0 {name=l43 lab=Z2}
+C {lab_pin.sym} 1420 0 0 0 {name=l44 lab=VIN}
+T {MPL2 280/5: load, matched to MPL1} 1460 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MNS1 l=20u w=30u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l45 lab=X1}
-C {lab_pin.sym} 1380 0 0 0 {name=l46 lab=NB}
-C {lab_pin.sym} 1420 30 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 1420 0 0 0 {name=l48 lab=VSS}
-T {MNS1 30/20: sink 3 x MNB (6.9 uA at light load, tt); long, 600 um2 for offset; Vdsat 0.55 V at 5 mA, ss, 125 C, still below X} 1460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MPC1 l=1.5u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 0 {name=l45 lab=Z1}
+C {lab_pin.sym} 1380 200 0 0 {name=l46 lab=VBP}
+C {lab_pin.sym} 1420 230 0 0 {name=l47 lab=Y1}
+C {lab_pin.sym} 1420 200 0 0 {name=l48 lab=VIN}
+T {MPC1 150/1.5: PMOS cascode of the wide-swing mirror (load gates on Y1)} 1460 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MNS2 l=20u w=30u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=l49 lab=X2}
-C {lab_pin.sym} 1380 200 0 0 {name=l50 lab=NB}
-C {lab_pin.sym} 1420 230 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 1420 200 0 0 {name=l52 lab=VSS}
-T {MNS2 30/20: sink, matched to MNS1} 1460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 400 0 0 {name=MPC2 l=1.5u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 0 {name=l49 lab=Z2}
+C {lab_pin.sym} 1380 400 0 0 {name=l50 lab=VBP}
+C {lab_pin.sym} 1420 430 0 0 {name=l51 lab=GATE}
+C {lab_pin.sym} 1420 400 0 0 {name=l52 lab=VIN}
+T {MPC2 150/1.5: output PMOS cascode, weak inversion for the GATE ceiling} 1460 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MNC1 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 0 {name=l53 lab=Y1}
-C {lab_pin.sym} 1380 400 0 0 {name=l54 lab=VBN}
-C {lab_pin.sym} 1420 430 0 0 {name=l55 lab=X1}
-C {lab_pin.sym} 1420 400 0 0 {name=l56 lab=VSS}
-T {MNC1 80/1: NMOS cascode, diode side, matched to MNC2} 1460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 600 0 0 {name=MPNB l=10u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 0 {name=l53 lab=VIN}
+C {lab_pin.sym} 1380 600 0 0 {name=l54 lab=ISNK}
+C {lab_pin.sym} 1420 630 0 0 {name=l55 lab=VBN}
+C {lab_pin.sym} 1420 600 0 0 {name=l56 lab=VIN}
+T {MPNB 2.5/10: 0.5 x ISNK into the NMOS cascode bias} 1460 580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MNC2 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 0 {name=l57 lab=GATE}
-C {lab_pin.sym} 1380 600 0 0 {name=l58 lab=VBN}
-C {lab_pin.sym} 1420 630 0 0 {name=l59 lab=X2}
-C {lab_pin.sym} 1420 600 0 0 {name=l60 lab=VSS}
-T {MNC2 80/1: output cascode and Ahuja current buffer; weak inversion up to ~30 uA, gm_c 0.16 mS at light load, 0.49 mS at 5 mA (tt);
-its pole gm_c/CC stays above the inner crossing gm_pass*CC/(C_L*C_gate) at every load} 1460 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=MNBC l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 0 {name=l57 lab=VBN}
+C {lab_pin.sym} 1380 800 0 0 {name=l58 lab=VBN}
+C {lab_pin.sym} 1420 830 0 0 {name=l59 lab=RN}
+C {lab_pin.sym} 1420 800 0 0 {name=l60 lab=VSS}
+T {MNBC 0.6/4: cascode copy at a high current density: VBN - V(RN) exceeds Vgs(MNC) by the sinks' margin} 1460 780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPL1 l=4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l61 lab=VIN}
-C {lab_pin.sym} 2080 0 0 0 {name=l62 lab=Y1}
-C {lab_pin.sym} 2120 30 0 0 {name=l63 lab=Z1}
-C {lab_pin.sym} 2120 0 0 0 {name=l64 lab=VIN}
-T {MPL1 80/4: load, W/L 20 for a low Vdsat: at ff_hot, 10 uA the pass needs GATE at VIN - 0.42 V, which loads and cascodes must leave saturated.
-No larger: the load gates set the mirror pole at Y1, and 160/8 made the mirror lag the share's common-mode step at start-up (100 mV of overshoot)} 2160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MNBR l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l61 lab=RN}
+C {lab_pin.sym} 2080 0 0 0 {name=l62 lab=VBN}
+C {lab_pin.sym} 2120 30 0 0 {name=l63 lab=SR}
+C {lab_pin.sym} 2120 0 0 0 {name=l64 lab=VSS}
+T {MNBR 1.5/8: self-cascode foot on RBR; its gate on VBN, not NB, so VBN cannot rail while the sink gates charge at start-up} 2160 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MPL2 l=4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 0 {name=l65 lab=VIN}
-C {lab_pin.sym} 2080 200 0 0 {name=l66 lab=Y1}
-C {lab_pin.sym} 2120 230 0 0 {name=l67 lab=Z2}
-C {lab_pin.sym} 2120 200 0 0 {name=l68 lab=VIN}
-T {MPL2 160/8: load, matched to MPL1} 2160 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MNPB l=11u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 0 {name=l65 lab=VBP}
+C {lab_pin.sym} 2080 200 0 0 {name=l66 lab=ISRC}
+C {lab_pin.sym} 2120 230 0 0 {name=l67 lab=SP}
+C {lab_pin.sym} 2120 200 0 0 {name=l68 lab=VSS}
+T {MNPB 8/11: 1 x ISRC out of the PMOS cascode bias, over RPB. Half of it left VBP 2 us late at ff_hot start-up, with MPC2 off while MNC2 pulled GATE down (316 mV of overshoot)} 2160 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=MPC1 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 0 {name=l69 lab=Z1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=MPBR l=3u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 0 {name=l69 lab=PR}
 C {lab_pin.sym} 2080 400 0 0 {name=l70 lab=VBP}
-C {lab_pin.sym} 2120 430 0 0 {name=l71 lab=Y1}
+C {lab_pin.sym} 2120 430 0 0 {name=l71 lab=RP}
 C {lab_pin.sym} 2120 400 0 0 {name=l72 lab=VIN}
-T {MPC1 80/1: PMOS cascode of the wide-swing mirror (load gates on Y1)} 2160 380 0 0 0.2 0.2 {}
+T {MPBR 4/3: self-cascode head in triode, gate on VBP: about 0.1 V, so Z1, Z2 sit 20 to 60 mV above the loads' Vdsat (ff_hot to ss_cold). A load copy with its gate on Y1 let VBP latch low after enable} 2160 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MPC2 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 0 {name=l73 lab=Z2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MPBC l=1.5u w=4.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l73 lab=RP}
 C {lab_pin.sym} 2080 600 0 0 {name=l74 lab=VBP}
-C {lab_pin.sym} 2120 630 0 0 {name=l75 lab=GATE}
+C {lab_pin.sym} 2120 630 0 0 {name=l75 lab=VBP}
 C {lab_pin.sym} 2120 600 0 0 {name=l76 lab=VIN}
-T {MPC2 80/1: output PMOS cascode, low Vdsat for the GATE ceiling} 2160 580 0 0 0.2 0.2 {}
+T {MPBC 4.6/1.5: cascode copy at four times the density of MPC} 2160 580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MPNB l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 0 {name=l77 lab=VIN}
-C {lab_pin.sym} 2780 0 0 0 {name=l78 lab=ISNK}
-C {lab_pin.sym} 2820 30 0 0 {name=l79 lab=VBN}
-C {lab_pin.sym} 2820 0 0 0 {name=l80 lab=VIN}
-T {MPNB 5/10: 0.5 x reference into the NMOS cascode bias} 2860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RB w=0.5u l=350u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -30 0 0 {name=l77 lab=SB}
+C {lab_pin.sym} 2800 30 0 0 {name=l78 lab=VSS}
+T {RB 0.5 x 350 um rppd: 0.21 V at 1.15 uA, the sinks' degeneration voltage} 2860 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 0 {name=MNBC l=1u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 170 0 0 {name=l81 lab=VBN}
-C {lab_pin.sym} 2780 200 0 0 {name=l82 lab=VBN}
-C {lab_pin.sym} 2820 230 0 0 {name=l83 lab=RN}
-C {lab_pin.sym} 2820 200 0 0 {name=l84 lab=VSS}
-T {MNBC 17/1: replica of MNC near its current density, so VBN - V(RN) tracks Vgs(MNC) with its body effect} 2860 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 200 0 0 {name=RS1 w=4u l=336u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 170 0 0 {name=l79 lab=S1}
+C {lab_pin.sym} 2800 230 0 0 {name=l80 lab=VSS}
+T {RS1 4 x 336 um rppd (22 kOhm, 0.21 V): sink degeneration, wide for 0.05 % mismatch. It also raises the sinks' output resistance: 0.15 V left the offset moving 0.53 mV from 10 uA to 5 mA, 0.21 V 0.39 mV} 2860 180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 400 0 0 {name=MNBR l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 370 0 0 {name=l85 lab=RN}
-C {lab_pin.sym} 2780 400 0 0 {name=l86 lab=VBN}
-C {lab_pin.sym} 2820 430 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 2820 400 0 0 {name=l88 lab=VSS}
-T {MNBR 1.5/8: self-cascode foot; V(RN), and so X1, X2, follows the sinks' saturation voltage: 20 to 90 mV above it over the corners and loads
-(the first cut's diode rose 0.27 V from cold to hot and left the output cascode in triode, design review V1)} 2860 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RS2 w=4u l=336u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 370 0 0 {name=l81 lab=S2}
+C {lab_pin.sym} 2800 430 0 0 {name=l82 lab=VSS}
+T {RS2 4 x 336 um rppd: matched to RS1} 2860 380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MNPB l=32u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 570 0 0 {name=l89 lab=VBP}
-C {lab_pin.sym} 2780 600 0 0 {name=l90 lab=NB}
-C {lab_pin.sym} 2820 630 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 2820 600 0 0 {name=l92 lab=VSS}
-T {MNPB 3.5/32: ~0.2 x NB out of the PMOS cascode bias} 2860 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 600 0 0 {name=RBR w=0.5u l=700u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 570 0 0 {name=l83 lab=SR}
+C {lab_pin.sym} 2800 630 0 0 {name=l84 lab=VSS}
+T {RBR 0.5 x 500 um rppd: the degeneration voltage in the VBN replica} 2860 580 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 800 0 0 {name=MPBC l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 770 0 0 {name=l93 lab=RP}
-C {lab_pin.sym} 2780 800 0 0 {name=l94 lab=VBP}
-C {lab_pin.sym} 2820 830 0 0 {name=l95 lab=VBP}
-C {lab_pin.sym} 2820 800 0 0 {name=l96 lab=VIN}
-T {MPBC 10/1: PMOS cascode replica} 2860 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RPB w=0.5u l=350u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 770 0 0 {name=l85 lab=SP}
+C {lab_pin.sym} 2800 830 0 0 {name=l86 lab=VSS}
+T {RPB 0.5 x 350 um rppd: degeneration of MNPB, as RB} 2860 780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1000 0 0 {name=MPBR l=4u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 970 0 0 {name=l97 lab=VIN}
-C {lab_pin.sym} 2780 1000 0 0 {name=l98 lab=VBP}
-C {lab_pin.sym} 2820 1030 0 0 {name=l99 lab=RP}
-C {lab_pin.sym} 2820 1000 0 0 {name=l100 lab=VIN}
-T {MPBR 1.4/4: self-cascode head; holds the loads 20 to 160 mV above their saturation voltage over the corners and loads} 2860 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1000 0 0 {name=RL1 w=4u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 970 0 0 {name=l87 lab=VIN}
+C {lab_pin.sym} 2800 1030 0 0 {name=l88 lab=P1}
+T {RL1 4 x 100 um rppd (6.5 kOhm, 0.06 V): load degeneration, as much as the GATE ceiling leaves at ff_hot} 2860 980 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=CC1 model=cap_cmim w=21.5e-6 l=21.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3500 -30 0 0 {name=l101 lab=X2}
-C {lab_pin.sym} 3500 30 0 0 {name=l102 lab=VOUT}
-C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=CC2 model=cap_cmim w=21.5e-6 l=21.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 -30 0 0 {name=l103 lab=X2}
-C {lab_pin.sym} 3700 30 0 0 {name=l104 lab=VOUT}
-C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=CC3 model=cap_cmim w=21.5e-6 l=21.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3900 -30 0 0 {name=l105 lab=X2}
-C {lab_pin.sym} 3900 30 0 0 {name=l106 lab=VOUT}
-C {sg13g2_pr/cap_cmim.sym} 4100 0 0 0 {name=CC4 model=cap_cmim w=21.5e-6 l=21.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4100 -30 0 0 {name=l107 lab=X2}
-C {lab_pin.sym} 4100 30 0 0 {name=l108 lab=VOUT}
-T {CC1..CC4 21.5x21.5 um cmim, 2.8 pF in all: Ahuja cap VOUT -> X2 (MNC2 source), top plates on X2, bottom plates on VOUT; four units
-because the kit's cmim cell stops at 30 um a side. The light-load margin rises with CC squared, the heavy-load inner-loop margin falls with it
-(2.9 pF: 1 deg more outer, 1 deg less inner)} 3540 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1200 0 0 {name=RL2 w=4u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 1170 0 0 {name=l89 lab=VIN}
+C {lab_pin.sym} 2800 1230 0 0 {name=l90 lab=P2}
+T {RL2 4 x 100 um rppd: matched to RL1} 2860 1180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rhigh.sym} 3500 300 0 0 {name=RF w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 270 0 0 {name=l109 lab=ISENSE}
-C {lab_pin.sym} 3500 330 0 0 {name=l110 lab=ISF}
-T {RF 0.5 x 400 um rhigh (~1.2 MOhm, no DC current): with CF a ~100 kHz low-pass on the ISENSE share, so the sense -> bias loop
-moves the bias with load but adds little phase near the light-load crossover} 3540 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1400 0 0 {name=RLR w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 1370 0 0 {name=l91 lab=VIN}
+C {lab_pin.sym} 2800 1430 0 0 {name=l92 lab=PR}
+T {RLR 0.5 x 100 um rppd: the load degeneration in the VBP replica} 2860 1380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 3500 500 0 0 {name=CF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3500 470 0 0 {name=l111 lab=ISF}
-C {lab_pin.sym} 3500 530 0 0 {name=l112 lab=VSS}
-T {CF 30x30 um cmim = 1.35 pF: filter cap of RF (tau ~1.6 us)} 3540 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=CC1 model=cap_cmim w=22.2e-6 l=22.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 -30 0 0 {name=l93 lab=X2}
+C {lab_pin.sym} 3500 30 0 0 {name=l94 lab=VOUT}
+
+C {sg13g2_pr/cap_cmim.sym} 3500 200 0 0 {name=CC2 model=cap_cmim w=22.2e-6 l=22.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 170 0 0 {name=l95 lab=X2}
+C {lab_pin.sym} 3500 230 0 0 {name=l96 lab=VOUT}
+
+C {sg13g2_pr/cap_cmim.sym} 3500 400 0 0 {name=CC3 model=cap_cmim w=22.2e-6 l=22.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 370 0 0 {name=l97 lab=X2}
+C {lab_pin.sym} 3500 430 0 0 {name=l98 lab=VOUT}
+T {CC1..CC3 21.5 x 21.5 um cmim, 2.1 pF in all, VOUT into X2: between the light-load and inner-loop bounds, with margin at both ends} 3560 -60 0 0 0.2 0.2 {}
