@@ -15,7 +15,10 @@
 .include pins.spice
 .param code=16 vddc=1.2
 Vin VIN 0 {vdd}
-Ven EN 0 {vddc}
+* EN from a VDDC-level source through 2 kOhm, as the control logic's output cell drives it.
+* A DC analysis (the sweep below) has no edge, so the source is DC.
+Ven en_s 0 {vddc}
+Ren en_s EN 2k
 Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT begin_rail
 Vctl CTL 0 10u
 Bload VOUT 0 I=v(CTL)*tanh(v(VOUT)/0.05)

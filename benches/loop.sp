@@ -20,7 +20,10 @@
 .include pins.spice
 .param code=0 vddc=1.2
 Vin VIN 0 {vdd}
-Ven EN 0 {vddc}
+* EN from a VDDC-level source through 2 kOhm, as the control logic's output cell drives it.
+* A DC analysis (the operating point under the ac sweep) has no edge, so the source is DC.
+Ven en_s 0 {vddc}
+Ren en_s EN 2k
 Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT FB FBA GATE GATEA begin_rail_core
 Vpf FBA FB dc 0 ac 0
 Ipf 0 FBA dc 0 ac 0

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, "python")
-from begin_rail.measure import MeasureError, read_columns, settle_time, undershoot, value_at  # noqa: E402
+from begin_rail.measure import MeasureError, read_columns, rebound, settle_time, undershoot, value_at  # noqa: E402
 
 STEP_UP, STEP_DOWN, STOP = 20e-6, 30e-6, 40e-6   # the deck's load edges and last time point
 EDGE = 1e-6
@@ -27,6 +27,9 @@ try:
     print(f"overshoot_step_mv = {undershoot(t, negated, STEP_UP - 0.1e-6, STEP_UP, STEP_DOWN) * 1e3:.3f}")
     print(f"overshoot_release_mv = {undershoot(t, negated, STEP_DOWN - 0.1e-6, STEP_DOWN, STOP) * 1e3:.3f}")
     print(f"undershoot_release_mv = {undershoot(t, v, STEP_DOWN - 0.1e-6, STEP_DOWN, STOP) * 1e3:.3f}")
+    # Rebound after the step, dip after the release, each against its window's last level
+    print(f"rebound_mv = {rebound(t, v, STEP_UP, STEP_DOWN - 0.1e-6) * 1e3:.3f}")
+    print(f"release_dip_mv = {rebound(t, negated, STEP_DOWN, STOP) * 1e3:.3f}")
     # Each final value is the level at the end of its window; settling is counted from the end of the edge.
     for name, start, stop in (("step", STEP_UP + EDGE, STEP_DOWN - 0.1e-6), ("release", STEP_DOWN + EDGE, STOP)):
         tw, vw = window(t, v, start, stop)

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, "python")
-from begin_rail.measure import MeasureError, phase_margins, read_columns, tian_loop_gain  # noqa: E402
+from begin_rail.measure import MeasureError, phase_margins, read_loop_gain  # noqa: E402
 
 LOADS = ["10u", "100u", "1m", "5m"]
 CODES = ["0", "16", "31"]
@@ -10,13 +10,7 @@ BREAKS = ["fb", "gate"]
 
 
 def loop_gain(folder, load, code, point):
-    runs = [read_columns(os.path.join(folder, f"loop_{load}_{code}_{point}_{run}.dat"), 5) for run in ("v", "i")]
-    if [row[0] for row in runs[0]] != [row[0] for row in runs[1]]:
-        raise MeasureError(f"loop {load} {code} {point}: the two runs have different frequencies")
-    f = [row[0] for row in runs[0]]
-    gain = [tian_loop_gain(complex(a[1], a[2]), complex(a[3], a[4]), complex(b[1], b[2]), complex(b[3], b[4]))
-            for a, b in zip(*runs)]
-    return f, gain
+    return read_loop_gain(*(os.path.join(folder, f"loop_{load}_{code}_{point}_{run}.dat") for run in ("v", "i")))
 
 
 def main():

@@ -43,6 +43,38 @@ def test_overshoot_and_undershoot_signs():
     assert measure.undershoot(t, [1.2, 1.2, 1.05, 1.15, 1.2], 1e-6, 1e-6, 4e-6) == pytest.approx(0.15)
 
 
+def test_rebound_after_a_step():
+    # Down to 1.10 V, back up to 1.23 V, settled at 1.21 V: 20 mV of rebound. The 1.25 V before
+    # the least point is no rebound.
+    t = [0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+    v = [1.25, 1.10, 1.23, 1.215, 1.21, 1.21]
+    assert measure.rebound(t, v, 0.0, 5e-6) == pytest.approx(0.020, abs=1e-9)
+    # A recovery that never passes its final level rebounds by 0.
+    assert measure.rebound(t, [1.2, 1.1, 1.15, 1.19, 1.2, 1.2], 0.0, 5e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_release_dip_is_the_rebound_of_the_negated_output():
+    # Up to 1.30 V after a release, down to 1.17 V, settled at 1.20 V: a dip of +30 mV. The
+    # 1.15 V before the highest point is not the dip.
+    t = [0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+    v = [1.15, 1.30, 1.17, 1.19, 1.20, 1.20]
+    assert measure.rebound(t, [-x for x in v], 0.0, 5e-6) == pytest.approx(0.030, abs=1e-9)
+    # The settled level is the one at the window's end, not the waveform's.
+    assert measure.rebound(t, [-x for x in v], 0.0, 3e-6) == pytest.approx(0.020, abs=1e-9)
+
+
+@pytest.mark.parametrize("t, v, start, stop", [
+    ([0, 1e-6], [1.2], 0.0, 1e-6),                          # unequal lists
+    ([1e-6, 0], [1.2, 1.1], 0.0, 1e-6),                     # time runs back
+    ([0, 1e-6, 2e-6], [1.2, float("nan"), 1.2], 0.0, 2e-6),  # garbled value
+    ([0, 1e-6, 2e-6], [1.2, 1.1, 1.2], 3e-6, 4e-6),          # window outside the waveform
+    ([], [], 0.0, 1e-6),                                     # nothing
+])
+def test_rebound_refuses_bad_input(t, v, start, stop):
+    with pytest.raises(MeasureError):
+        measure.rebound(t, v, start, stop)
+
+
 def test_time_to_fraction_of_a_ramp():
     t, v = [0, 1e-6, 3e-6], [0, 0, 2e-6]
     # 90% of 2 uA is 1.8 uA, reached at 1 us + 0.9 * 2 us = 2.8 us; from 0.5 us that is 2.3 us.
@@ -143,6 +175,66 @@ def test_no_crossing_is_refused():
         measure.phase_margins(f, [two_pole(1000.0, 1e6, 1e7, x) for x in f])
 
 
+def test_dc_gain_and_margin_of_a_two_pole_loop():
+    # Real T at 0.01 Hz is 1000 (less a part in 1e10); the margin is phase_margins' least.
+    a0, p1, p2 = 1000.0, 1e3, 1e6
+    f = log_grid(0.01, 1e9, 20)
+    gain = [two_pole(a0, p1, p2, x) for x in f]
+    dc, margin = measure.dc_gain_and_margin(f, gain)
+    assert dc == pytest.approx(1000.0, rel=1e-6)
+    assert margin == pytest.approx(min(pm for _, pm in measure.phase_margins(f, gain)))
+    assert 45 < margin < 60
+
+
+def test_positive_feedback_gives_a_failing_figure():
+    # A right-half-plane pole at 10 Hz: T starts at -1000 (phase -180 deg). Printed, not raised.
+    f = log_grid(0.01, 1e9, 20)
+    dc, margin = measure.dc_gain_and_margin(f, [1000.0 / ((1 - 1j * x / 10.0) * (1 + 1j * x / 1e6)) * -1 for x in f])
+    assert dc == pytest.approx(-1000.0, rel=1e-6)
+    assert margin == measure.NO_MARGIN < 0
+    # A loop with no gain above 1 has no margin either.
+    dc, margin = measure.dc_gain_and_margin(f, [two_pole(0.5, 1e3, 1e6, x) for x in f])
+    assert dc == pytest.approx(0.5, rel=1e-6) and margin == measure.NO_MARGIN
+
+
+def test_dc_gain_and_margin_refuses_bad_input():
+    f = log_grid(0.01, 1e9, 20)
+    gain = [two_pole(1000.0, 1e3, 1e6, x) for x in f]
+    with pytest.raises(MeasureError):
+        measure.dc_gain_and_margin(f[:-1], gain)
+    with pytest.raises(MeasureError):
+        measure.dc_gain_and_margin(f, gain[:1] + [complex("nan")] + gain[2:])
+    with pytest.raises(MeasureError):
+        measure.dc_gain_and_margin(f[::-1], gain)
+
+
+def test_worst_loop_in_either_order():
+    first, second = ("1m", (12000.0, 61.0)), ("5m", (-3000.0, measure.NO_MARGIN))
+    assert measure.worst_loop(dict([first, second])) == (-3000.0, measure.NO_MARGIN)
+    assert measure.worst_loop(dict([second, first])) == (-3000.0, measure.NO_MARGIN)
+    # Least gain and least margin may come from different loads.
+    assert measure.worst_loop({"1m": (900.0, 70.0), "5m": (4000.0, 50.0)}) == (900.0, 50.0)
+    assert measure.worst_loop({"5m": (4000.0, 50.0), "1m": (900.0, 70.0)}) == (900.0, 50.0)
+    with pytest.raises(MeasureError):
+        measure.worst_loop({})
+
+
+def test_read_loop_gain(tmp_path):
+    # Tian's ideal case at two frequencies (G = -100 and -10): run 1 v = 1/(1 - G), i = 0; run 2 v = 0, i = 1.
+    run_v, run_i = tmp_path / "v.dat", tmp_path / "i.dat"
+    run_v.write_text(f" 1 {1 / 101} 0 0 0\n 10 {1 / 11} 0 0 0\n")
+    run_i.write_text(" 1 0 0 1 0\n 10 0 0 1 0\n")
+    f, gain = measure.read_loop_gain(run_v, run_i)
+    assert f == [1.0, 10.0]
+    assert gain == [pytest.approx(100.0), pytest.approx(10.0)]
+    other = tmp_path / "other.dat"
+    other.write_text(" 1 0 0 1 0\n 20 0 0 1 0\n")
+    with pytest.raises(MeasureError, match="different frequencies"):
+        measure.read_loop_gain(run_v, other)
+    with pytest.raises(MeasureError):
+        measure.read_loop_gain(run_v, tmp_path / "missing.dat")
+
+
 def test_read_columns(tmp_path):
     good = tmp_path / "good.dat"
     good.write_text(" 1.0 2.0\n 2.0 3.5\n")
@@ -195,28 +287,28 @@ def test_noise_contributions_bad_input():
         measure.noise_contributions([])
 
 
-EA_SCHEMATIC = """.subckt ea VIN VSS INP INN GATE VOUT ISNK ISRC ISENSE
-XMP1 X1 INP TAIL TAIL sg13_hv_pmos w=80u l=4u ng=8 m=1
-XMP2 X2 INN TAIL TAIL sg13_hv_pmos w=80u l=4u ng=8 m=1
-XMNS1 X1 NB VSS VSS sg13_hv_nmos w=30u l=20u ng=2 m=1
-XMNB NB NB VSS VSS sg13_hv_nmos w=10u l=20u ng=1 m=1
-XMNC2 GATE VBN X2 VSS sg13_hv_nmos w=80u l=1u ng=8 m=1
-XMPL2 Z2 Y1 VIN VIN sg13_hv_pmos w=80u l=4u ng=8 m=1
-XMPC1 Y1 VBP Z1 VIN sg13_hv_pmos w=80u l=1u ng=8 m=1
-XMNPB VBP NB VSS VSS sg13_hv_nmos w=3.5u l=32u ng=1 m=1
+EA_SCHEMATIC = """.subckt ea VIN VSS INP INN GATE VOUT ISNK ISRC
+XMP1 X1 INP TAIL TAIL sg13_hv_pmos w=60u l=5u ng=6 m=1
+XMP2 X2 INN TAIL TAIL sg13_hv_pmos w=60u l=5u ng=6 m=1
+XMNS1 X1 ISRC S1 VSS sg13_hv_nmos w=68u l=11u ng=4 m=1
+XMNB ISRC ISRC SB VSS sg13_hv_nmos w=8u l=11u ng=1 m=1
+XMNC2 GATE VBN X2 VSS sg13_hv_nmos w=36u l=1u ng=4 m=1
+XMPL2 Z2 Y1 P2 VIN sg13_hv_pmos w=280u l=5u ng=28 m=1
+XMPC1 Y1 VBP Z1 VIN sg13_hv_pmos w=150u l=1.5u ng=15 m=1
+XMNPB VBP ISRC SP VSS sg13_hv_nmos w=4u l=11u ng=1 m=1
 .ends
 """
 # the same devices as Magic names them, drain and source swapped on some
-EA_EXTRACTED = """.subckt ea VIN VSS INP INN GATE VOUT ISNK ISRC ISENSE
-XMF11 tail INP x1 tail sg13_hv_pmos w=8e-05 l=4u ng=8
+EA_EXTRACTED = """.subckt ea VIN VSS INP INN GATE VOUT ISNK ISRC
+XMF11 tail INP x1 tail sg13_hv_pmos w=6e-05 l=5u ng=6
 XMF10 tail INN x2
-+ tail sg13_hv_pmos w=8e-05 l=4u ng=8
-XMF23 VSS nb x1 VSS sg13_hv_nmos w=3e-05 l=20u ng=2
-XMF40 VSS nb nb VSS sg13_hv_nmos w=1e-05 l=20u ng=1
-XMF16 x2 vbn GATE VSS sg13_hv_nmos w=8e-05 l=1u ng=8
-XMF8 VIN y1 z2 VIN sg13_hv_pmos w=8e-05 l=4u ng=8
-XMF4 z1 vbp y1 VIN sg13_hv_pmos w=8e-05 l=1u ng=8
-XMF33 VSS nb vbp VSS sg13_hv_nmos w=3.5e-06 l=32u ng=1
++ tail sg13_hv_pmos w=6e-05 l=5u ng=6
+XMF23 s1 ISRC x1 VSS sg13_hv_nmos w=6.8e-05 l=11u ng=4
+XMF40 sb ISRC ISRC VSS sg13_hv_nmos w=8e-06 l=11u ng=1
+XMF16 x2 vbn GATE VSS sg13_hv_nmos w=3.6e-05 l=1u ng=4
+XMF8 p2 y1 z2 VIN sg13_hv_pmos w=2.8e-04 l=5u ng=28
+XMF4 z1 vbp y1 VIN sg13_hv_pmos w=1.5e-04 l=1.5u ng=15
+XMF33 sp ISRC vbp VSS sg13_hv_nmos w=4e-06 l=11u ng=1
 X5 a b VSS rhigh l=40u w=0.5u
 .ends
 """
@@ -229,7 +321,21 @@ def test_ea_roles_same_for_schematic_and_extracted():
                          "xmnc2": "ea_cascodes", "xmpl2": "ea_loads", "xmpc1": "ea_cascodes", "xmnpb": "ea_other"}
     assert [extracted[name] for name in ["xmf11", "xmf10", "xmf23", "xmf40", "xmf16", "xmf8", "xmf4", "xmf33"]] == \
         list(schematic.values())
-    assert "x5" not in extracted
+    assert extracted["x5"] == "ea_other"
+
+
+def test_ea_roles_of_degeneration_resistors():
+    netlist = EA_SCHEMATIC.replace(".ends", "XRS1 S1 VSS VSS rppd w=4u l=240u m=1 b=0\n"
+                                   "XRL2 VIN P2 VSS rppd w=4u l=100u m=1 b=0\n"
+                                   "XRB SB VSS VSS rppd w=0.5u l=250u m=1 b=0\n.ends")
+    roles = measure.ea_roles(netlist)
+    assert (roles["xrs1"], roles["xrl2"], roles["xrb"]) == ("ea_sinks", "ea_loads", "ea_other")
+    # drawn as bars in series: every bar takes the role of its chain's ends
+    bars = EA_EXTRACTED.replace(".ends", "X1 s1 n_a VSS rppd l=30u w=4u\nX2 n_a n_b VSS rppd l=30u w=4u\n"
+                                "X3 VSS n_b VSS rppd l=30u w=4u\nX4 sb n_c VSS rppd l=25u w=0.5u\n"
+                                "X6 n_c VSS VSS rppd l=25u w=0.5u\n.ends")
+    roles = measure.ea_roles(bars)
+    assert [roles[name] for name in ("x1", "x2", "x3", "x4", "x6")] == ["ea_sinks"] * 3 + ["ea_other"] * 2
 
 
 def test_ea_roles_refuses_bad_netlists():

@@ -117,6 +117,23 @@ def undershoot(t, v, before, start, stop):
     return level - min(inside)
 
 
+def rebound(t, v, start, stop):
+    """Rise of v after its least point between start and stop, above its level at stop, in volts.
+
+    After a load step the output falls to its least point, recovers and may rise past the level
+    it settles at; the level at stop stands for that settled level. 0 when the recovery never
+    goes above it. A release dip is the rebound of the negated output.
+    """
+    _check_wave(t, v)
+    if not all(map(math.isfinite, v)):
+        raise MeasureError("the waveform holds a value that is not finite")
+    inside = [(b, a) for a, b in zip(t, v) if start <= a <= stop]
+    if not inside:
+        raise MeasureError(f"no point between {start:g} and {stop:g}")
+    least_time = min(inside)[1]
+    return undershoot(t, [-x for x in v], stop, least_time, stop)
+
+
 def time_to_fraction(t, v, start, fraction, final):
     """Time from start until v first reaches fraction of final (rising); 0 if it already has."""
     _check_wave(t, v)
@@ -175,6 +192,49 @@ def phase_margins(f, gain):
     if not found:
         raise MeasureError("|T| never crosses 1 in the sweep")
     return found
+
+
+def read_loop_gain(path_v, path_i):
+    """Frequencies and Tian's T from the two runs at one break point.
+
+    Each file is ngspice's `wrdata` of the forward node's voltage and the probe current with
+    one frequency scale: frequency, then real and imaginary parts of each.
+    """
+    runs = [read_columns(path, 5) for path in (path_v, path_i)]
+    if [row[0] for row in runs[0]] != [row[0] for row in runs[1]]:
+        raise MeasureError(f"{path_v} and {path_i} have different frequencies")
+    f = [row[0] for row in runs[0]]
+    gain = [tian_loop_gain(complex(a[1], a[2]), complex(a[3], a[4]), complex(b[1], b[2]), complex(b[3], b[4]))
+            for a, b in zip(*runs)]
+    return f, gain
+
+
+NO_MARGIN = -1.0
+
+
+def dc_gain_and_margin(f, gain):
+    """(dc gain, least phase margin): the real part of T at the lowest frequency, and the least
+    margin over every crossing of |T| = 1.
+
+    A loop whose T at the lowest frequency is negative (positive feedback, or a right-half-plane
+    pole below the sweep's start) or at most 1 has no margin to measure: it gets NO_MARGIN, a
+    failing figure, and the dc gain says why.
+    """
+    if len(f) != len(gain) or len(f) < 2:
+        raise MeasureError("a loop gain needs equal frequency and gain lists of two points or more")
+    if not all(map(cmath.isfinite, gain)):
+        raise MeasureError("the loop gain holds a value that is not finite")
+    dc_gain = gain[0].real
+    if dc_gain <= 0 or abs(gain[0]) <= 1:
+        return dc_gain, NO_MARGIN
+    return dc_gain, min(margin for _, margin in phase_margins(f, gain))
+
+
+def worst_loop(figures):
+    """(least dc gain, least margin) over {name: (dc gain, margin)}."""
+    if not figures:
+        raise MeasureError("no loop to judge")
+    return min(dc for dc, _ in figures.values()), min(margin for _, margin in figures.values())
 
 
 def noise_contributions(lines):
@@ -246,10 +306,14 @@ def ready_margin(t, vout, ready, final, band, level):
 # ea devices by role, from their nets: (role, MOS type, gate nets, nets on the channel)
 EA_ROLES = [
     ("ea_pair", "pmos", {"inp", "inn"}, None),
-    ("ea_sinks", "nmos", {"nb"}, [{"x1", "vss"}, {"x2", "vss"}]),
-    ("ea_loads", "pmos", {"y1"}, [{"z1", "vin"}, {"z2", "vin"}]),
+    ("ea_sinks", "nmos", {"isrc"}, [{"x1", "s1"}, {"x2", "s2"}]),
+    ("ea_loads", "pmos", {"y1"}, [{"z1", "p1"}, {"z2", "p2"}]),
     ("ea_cascodes", "nmos", {"vbn"}, [{"x1", "y1"}, {"x2", "gate"}]),
     ("ea_cascodes", "pmos", {"vbp"}, [{"z1", "y1"}, {"z2", "gate"}]),
+]
+EA_RESISTOR_ROLES = [
+    ("ea_sinks", [{"s1", "vss"}, {"s2", "vss"}]),
+    ("ea_loads", [{"vin", "p1"}, {"vin", "p2"}]),
 ]
 
 
@@ -273,8 +337,12 @@ def ea_roles(text):
     if not lines:
         raise MeasureError("no devices of .subckt ea in the netlist")
     roles = {}
+    resistors = {}
     for line in lines:
         words = line.lower().split()
+        if len(words) > 4 and words[4] in ("rppd", "rhigh"):
+            resistors[words[0]] = words[1:3]
+            continue
         kind = next((word for word in words if word in ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")), None)
         if kind is None:
             continue
@@ -291,4 +359,31 @@ def ea_roles(text):
         roles[words[0]] = role
     if not roles:
         raise MeasureError("no MOS devices in .subckt ea")
+    roles.update(_resistor_roles(resistors))
+    return roles
+
+
+def _resistor_roles(resistors):
+    """Degeneration resistors by the nets at the ends of their chain: a drawn resistor is bars in
+    series, joined by nets that two bars and nothing else touch."""
+    count = {}
+    for ends in resistors.values():
+        for net in ends:
+            count[net] = count.get(net, 0) + 1
+
+    def joint(net):
+        return count[net] == 2 and net not in ("vss", "vin")
+
+    roles = {}
+    for name in resistors:
+        chain, todo = {name}, [name]
+        while todo:
+            for net in resistors[todo.pop()]:
+                if joint(net):
+                    for other, pair in resistors.items():
+                        if net in pair and other not in chain:
+                            chain.add(other)
+                            todo.append(other)
+        ends = {net for member in chain for net in resistors[member] if not joint(net)}
+        roles[name] = next((role for role, pairs in EA_RESISTOR_ROLES if ends in pairs), "ea_other")
     return roles
