@@ -2,8 +2,10 @@ Design review table
 ===================
 
 Each fault found in the design review of the plan (R1 to R11), in its second reading of the
-plan (S1, S2) and in the review of the first cut (V1 to V7), with its failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Rows are in
+plan (S1, S2), in the review of the first cut (V1 to V7), in the review of the built macro
+(W1 to W7), in the review of the plan's changes after it (P1 to P5) and in the review of the
+bias plan for the reworked ``ea`` (Q1 to Q9), with its failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Rows are in
 ``signoff/begin_rail.toml`` (own rows) and the locked ``signoff/begin_rail.limits.toml``;
 benches are in ``benches/``. Every figure is a schematic simulation (transistors with
 junction areas and estimated wire loads) unless it says otherwise, from ``signoff run
@@ -43,10 +45,9 @@ that a row relies on; *low* is a documentation or method fault.
      - A share of ISENSE on the tail alone moves the referred offset between the 1 mA trim
        point and 10 uA or 5 mA.
      - medium
-     - ISENSE scales every branch of ``ea``. The offset still moves with load, by up to
-       2.61 mV at the input over 20 samples at tt, against 0.75 mV from the budget
-       (doc/failures.md 18): open.
-     - Own row ``ea_offset_load`` (bench ``ea_offset``, 20 samples, tt), pending;
+     - No current of ``ea`` follows the load any more (W2); the offset moves only with the
+       ea's finite gain as GATE swings about 1 V. Over 20 samples at tt the offset moves by 0.27 to 0.62 mV between 10 uA and 5 mA (was 0.18 to 2.61 mV with the share); at ff_slowrc it still reaches 2.64 mV (doc/failures.md 43, not fixed).
+     - Own row ``ea_offset_load`` (bench ``ea_offset``, 20 samples, tt);
        ``vout_trimmed_mismatch``; the ``model`` bench takes Vos at 10 uA, 1 mA and 5 mA.
    * - R4
      - Divider pole near the 5 mA crossover
@@ -104,7 +105,8 @@ that a row relies on; *low* is a documentation or method fault.
      - GATE slew on a load step
      - A small tail cannot move a large C_gate within the 1 us edge.
      - medium
-     - CC couples the drop into X2 and pulls GATE at once.
+     - CC couples the drop into X2 and pulls GATE at once; with a fixed bias this holds only
+       while the PMOS cascode bias is right (doc/failures.md 39: 418 mV while it was latched).
      - ``loadstep`` at every corner, row ``undershoot``.
    * - S1
      - The loop probe could not see the Ahuja inner loop
@@ -132,21 +134,18 @@ that a row relies on; *low* is a documentation or method fault.
      - Offset 16 times its budget
      - Untrimmed output sigma 15.2 mV at tt with a strong-inversion pair of low gm.
      - high
-     - Input pair 80/4 in weak inversion, sinks 30/20, loads 80/4: untrimmed sigma 7.26 mV
-       over 20 samples at tt (the trim bench's code-16 output, extracted ea, in the README's
-       CI run). The loads' gm is still about nine times gm1 (doc/failures.md 19).
-     - ``signoff sim signoff/begin_rail.toml trim --corner tt --samples 20`` (vout16_v);
-       ``vout_trimmed_mismatch``.
+     - Now set by the fixed branch currents referred through I_branch/Gm (about 1.1 V): wide
+       rppd degeneration (RS 4 x 336 um, RL 4 x 100 um), loads of 1400 um2, sinks of 750 um2
+       (doc/failures.md 35). Untrimmed sigma 4.84 mV (7.26 mV with the share, 15.2 mV in the first cut) over 20 samples at tt.
+     - ``trim`` with 20 samples at tt (vout16_v, in ``vout_trimmed_mismatch``).
    * - V3
      - Noise from the sinks and loads
      - 213 uVrms at tt, 1 mA; sinks 57%, loads 35%.
      - medium
-     - As V2. Noise is now 90 to 202 uVrms over the corners and loads (105 to 175 at tt),
-       loads 62 to 67% and sinks 23 to 29% of the power: the stretch limit is not reached
-       (doc/failures.md 19).
-     - ``noise`` prints shares by block, and ea's by device role, at every corner (the
-       extracted ea's devices are put in their role by their nets, doc/failures.md 29);
-       stretch row ``noise`` (pending, key ``noise_stretch``).
+     - Not reachable in this topology (P1). The fixed branches carry 9.8 uA against a 0.92 uA
+       tail: 143 to 175 uVrms over the corners and loads; at tt the loads give 50 % of the power, the sinks 22 %, the bias cell 19 % and the pair 5 %.
+     - ``noise`` prints shares by block, and ea's by device role with their degeneration
+       resistors, at every corner; stretch row ``noise`` (pending, key ``noise_stretch``).
    * - V4
      - Level shifter holds EN high when VDDC is lost
      - Y stays at 2.7 to 3.5 V 26 us after VDDC goes with A high.
@@ -160,19 +159,15 @@ that a row relies on; *low* is a documentation or method fault.
      - Phase margin thin before layout
      - 49.9 deg at ss_cold on the schematic against 45 deg required extracted.
      - high
-     - ea reworked: 58.2 deg at tt, 55.8 deg at ss_cold, 61.0 deg at ff_hot with the
-       schematic ea; 60.9, 58.7 and 63.6 deg with the drawn ea extracted (README's CI run).
-     - ``loop`` on the schematic, then on the extracted ``ea``.
+     - Reworked ``ea``: 54.4 deg at ff_hot (10 uA, FB break), 54.6 deg at ss_cold (5 mA, GATE break) and 58.1 deg at tt with the drawn ea extracted; 57.0 to 59.7 deg at the four crossings. The aim of 55 deg is missed by 0.6 deg (pending, key ``phase_margin_aim``).
+     - ``loop`` on the schematic, then on the extracted ``ea``; own row ``loop_mc_pm``.
    * - V6
      - Slow settling tail after a load step
      - ss_cold: 1.3% low 4 us after the release, settling near 10 us.
      - medium
-     - Found: the share of ISENSE follows the load through its 1.6 us filter and moves X2,
-       and CC turns that into GATE current (doc/failures.md 17). Settling is now within
-       2.4 us of the step and 4.6 us of the release, but the output dips up to 115 mV after
-       the release at ff_hot.
-     - ``loadstep`` prints settle_step_us, settle_release_us and the dips after each edge;
-       ``ea_offset`` at three loads.
+     - The share's filter was the cause (doc/failures.md 17); the share is gone (W2). VOUT settles to 1 % within 0.68 to 0.98 us of the step and 0.78 to 1.05 us of the release; the dip after the release is 0 to 4.4 mV.
+     - ``loadstep`` prints settle_step_us and settle_release_us; own rows
+       ``loadstep_rebound`` and ``loadstep_release_dip``.
    * - V7
      - An unshown claim in the bench comments
      - Without rshunt, operating points converged at ss_cold and ff_hot.
@@ -180,3 +175,141 @@ that a row relies on; *low* is a documentation or method fault.
      - Shown: at tt, 125 C, 3.6 V a fresh operating point without rshunt fell back to a
        transient one; the comments now say so (doc/failures.md 20).
      - The deck comments.
+   * - W1
+     - PSRR below its row with mismatch, ss, bcs, 2.7 V, 125 C
+     - 39.80 dB in sample 14 of 20: the share lifted X2 and left 0.17 V across MNC2.
+     - high
+     - No share; VBN from a self-cascode replica of the sinks with their degeneration.
+       59.4 to 70.6 dB over 20 samples there.
+     - Row ``psrr_ss_hot_bcs`` in ``signoff/crossings.toml`` (20 samples).
+   * - W2
+     - The ISENSE share closed a loop whose DC gain mismatch could make positive
+     - A right-half-plane pole at 6 to 17 Hz in 2 of 6 samples at tt (doc/failures.md 32).
+     - high
+     - The share is gone: no current of ``ea`` depends on the pass current, and the sense
+       PMOS and the ISENSE port were removed. No share-loop bench is needed.
+     - Own rows ``loop_mc_dc_gain`` and ``loop_mc_pm`` (bench ``loop_mc``: FB break, code 16,
+       1 mA and 5 mA, from 0.01 Hz, 20 samples at tt). Every sample has a positive DC gain (least 1.17e5) and 78.5 to 80.4 deg of margin.
+   * - W3
+     - The model is an identity at nominal and compares different parts under mismatch
+     - model_agreement 0.0014 mV compares two near-identical closed loops.
+     - high
+     - Not in this change: the model's block benches are a separate work item.
+     - Pending, key ``model_blocks``.
+   * - W4
+     - Light-load regulation at ff, wcs, 3.6 V, 125 C
+     - Up to 0.869 % after trim: MPC2 at 0.146 V.
+     - high
+     - Loads and cascodes near weak inversion, a VBP replica at the loads' density, and the
+       minimum load in ``pass``. 0.15 to 0.44 % over 20 samples there.
+     - Row ``vout_trimmed_ff_hot_wcs`` in ``signoff/crossings.toml`` (20 samples).
+   * - W5
+     - Ground current at load 20 times its plan
+     - 131.8 uA at 5 mA, tt; 159.7 uA at ff_hot.
+     - high
+     - Fixed bias, no sense: the ground current does not rise with load. 39.1, 49.3 and 65.5 uA at 5 mA at ss_cold, tt and ff_hot, within 0.1 uA of the 10 uA figures (131.8 to 159.7 uA before).
+     - Own row ``ground_current_5m`` (bench ``ground``, every corner); the datasheet table.
+   * - W6
+     - Wire loads between blocks removed with the ea's drawing
+     - GATE, FB, SS, ISENSE, ISNK and ISRC carried no route capacitance.
+     - medium
+     - Re-estimated from a floorplan that holds ``cout``'s 0.40 mm2 (outline about
+       880 x 790 um, an estimate in the datasheet); every net between blocks has its load in
+       ``spice/begin_rail.spice``.
+     - The wire-load list in ``spice/begin_rail.spice``.
+   * - W7
+     - Benches drove EN from an ideal source
+     - ``loop``, ``psrr``, ``ea_offset`` and ``ea_dc``.
+     - low
+     - EN through 2 kOhm from a VDDC-level source in each (a DC analysis has no edge).
+     - The decks.
+   * - P1
+     - The first rule for the share could not be met with the loop, Iq and noise
+     - The two Cc bounds cancel Cc, so gm_c(5 mA)/gm1 >= about 60.
+     - high
+     - No share. A 19 uA minimum load (``pass``) lifts gm_pass at 10 uA about 2.4 times, so
+       the bounds need gm_c/gm1 of about 19 (0.17 mS against 8.8 uS at tt) with 9.8 uA a
+       branch. Noise stays a stretch miss. Noise 143 to 175 uVrms (pending, key ``noise_stretch``).
+     - ``loop`` at every corner; ``noise`` with its shares; ``iq``.
+   * - P2
+     - One step per trim write while enabled mis-trims on the tester
+     - From 1.1834 V the procedure locks at -0.90 %.
+     - medium
+     - Not in this change (control logic).
+     - Pending, key ``trim_writes``.
+   * - P3
+     - Ground current of 50 uA at 5 mA fails at ff_hot by the plan's own items
+     - 51 to 57 uA at ff_hot.
+     - medium
+     - The limit is 80 uA at every corner. 65.5 uA worst (ff_hot), with the minimum load's 19 to 21 uA in it.
+     - Own row ``ground_current_5m``.
+   * - P4
+     - Power-good thresholds carry the ea's offset
+     - 91.3 % for +10.9 mV of offset.
+     - medium
+     - Not in this change (protection blocks).
+     - Pending, key ``pgood``.
+   * - P5
+     - CI time with the new mismatch rows
+     - 48 ac sweeps at 20 samples would add about 17 minutes.
+     - medium
+     - ``loop_mc`` runs 4 sweeps (FB break, code 16, 1 mA and 5 mA); the two crossings have
+       their own configuration with two rows. The whole ``.ci/run`` took 1466 s on 8 cores.
+     - The CI time in the README.
+   * - Q1
+     - The GATE ceiling did not fit the PMOS load stack at ff, 125 C, 10 uA
+     - MPC2 at 0.045 V against 0.26 V of Vdsat, VOUT 1.226 V at 10 uA (first candidate).
+     - high
+     - As W4 (doc/failures.md 36).
+     - ``vout_trimmed``; ``vout_trimmed_ff_hot_wcs``.
+   * - Q2
+     - The GATE span at ss, bcs, 2.7 V, 125 C was wider than the saturated window
+     - Raising X2 for the sinks left MNC2 with 0.094 V at 5 mA.
+     - high
+     - Sink degeneration sized against the floor, VBN from the sinks' replica; MNC2 keeps
+       its margin at 5 mA there.
+     - ``psrr_ss_hot_bcs``; ``psrr_ss_hot``.
+   * - Q3
+     - Start-up stalled at ss_cold
+     - VBN railed to VIN while the sink gates charged: 11.7 us to 2 %.
+     - high
+     - MNBR's gate on VBN (doc/failures.md 37); MNPB at 1 x ISRC so that VBP settles before
+       GATE is released (doc/failures.md 40).
+     - Row ``startup`` at every corner (overshoot printed).
+   * - Q4
+     - Untrimmed offset twice its target
+     - 17.1 mV sigma over 16 samples: the degeneration resistors' mismatch.
+     - high
+     - As V2 (doc/failures.md 35).
+     - ``trim`` with 20 samples at tt.
+   * - Q5
+     - Offset moved with load in every sample
+     - 2.10 to 3.29 mV with the sinks in triode.
+     - medium
+     - As R3 (doc/failures.md 34, 38).
+     - Own row ``ea_offset_load``.
+   * - Q6
+     - The inner loop below 55 deg
+     - 51.8 deg at ss_cold, GATE break, 5 mA (first candidate, no wire loads).
+     - medium
+     - CC sized between the two bounds with the drawn ea (doc/failures.md 41). Least 54.4 deg, ff_hot, 10 uA.
+     - ``loop`` at every corner, extracted ``ea``.
+   * - Q7
+     - Iq over its design figure with pgood counted
+     - 48.7 uA, 50.7 uA with pgood's 2 uA.
+     - medium
+     - References trimmed (NB on ISRC directly, replicas at a quarter and one half of the
+       reference). Iq 49.4 uA at tt with the 19 uA minimum load. pgood is not built yet.
+     - Row ``iq``.
+   * - Q8
+     - The minimum load's spread was wrong and the bench used an ideal resistor
+     - 13.8 to 16.3 uA from the kit's rppd, not 10 to 21 uA.
+     - low
+     - RMIN is an rppd inside ``pass``; its current is printed by ``pass_ceiling``.
+     - ``pass_ceiling`` (i_min_ua).
+   * - Q9
+     - The candidate benches repeated W6 and W7
+     - No wire loads, EN ideal.
+     - low
+     - As W6 and W7; every figure of this table is from the project's benches.
+     - The decks and ``spice/begin_rail.spice``.

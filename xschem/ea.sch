@@ -9,7 +9,7 @@ T {ea: sg13_hv PMOS-input folded cascode, GATE rises with INP (FB on INP, SS on 
 Ahuja compensation: CC from VOUT into X2, the source of the output-side NMOS cascode MNC2.
 Every current is a fixed copy of the bias cell's ISNK (tail, VBN replica) or ISRC (NB: sinks, VBP replica); nothing follows the load.
 The light-load bound (p2 ~ gm_pass*CC/(C_gate*C_L) above twice the crossover) and the inner-loop bound at 5 mA
-(gm_pass*CC^2/(C_L*C_gate*gm_c) <= 0.7) fix gm_c/gm1; the 20 uA minimum load in pass lifts gm_pass at light load, so gm_c
+(gm_pass*CC^2/(C_L*C_gate*gm_c) <= 0.7) fix gm_c/gm1; the 19 uA minimum load in pass lifts gm_pass at light load, so gm_c
 needs 9 uA a branch. Sinks and loads carry rppd degeneration, wide and long, so their referred mismatch stays near the pair's.} -400 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l5 lab=VIN}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ISNK}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VIN}
-T {MPT 4/10: tail 0.8 x ISNK (0.92 uA): gm1 about 7.5 uS, and I_tail/CC 0.28 V/us at ss_cold for the start-up ramp} 60 180 0 0 0.2 0.2 {}
+T {MPT 4/10: tail 0.8 x ISNK (0.92 uA): gm1 about 8.8 uS, and I_tail/CC 0.27 V/us at ss_cold for the start-up ramp} 60 180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MP1 l=5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=TAIL}
@@ -204,4 +204,4 @@ C {lab_pin.sym} 3500 230 0 0 {name=l96 lab=VOUT}
 C {sg13g2_pr/cap_cmim.sym} 3500 400 0 0 {name=CC3 model=cap_cmim w=22.2e-6 l=22.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 370 0 0 {name=l97 lab=X2}
 C {lab_pin.sym} 3500 430 0 0 {name=l98 lab=VOUT}
-T {CC1..CC3 21.5 x 21.5 um cmim, 2.1 pF in all, VOUT into X2: between the light-load and inner-loop bounds, with margin at both ends} 3560 -60 0 0 0.2 0.2 {}
+T {CC1..CC3 22.2 x 22.2 um cmim, 2.2 pF in all, VOUT into X2: where the light-load bound (ff_hot, 10 uA) and the inner-loop bound (ss_cold, 5 mA) leave equal margins with the drawn ea} 3560 -60 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pass: hv PMOS pass device, GATE pull-up while RUN is low, and the 20 uA minimum load.} -400 -500 0 0 0.3 0.3 {}
+T {pass: hv PMOS pass device, GATE pull-up while RUN is low, and the 19 uA minimum load.} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=GATE}

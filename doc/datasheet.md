@@ -3,7 +3,9 @@
 begin-rail is a trimmed 1.2 V low-dropout regulator hard macro on IHP SG13G2. It supplies 10 uA
 to 5 mA from 2.7 to 3.6 V over -40 to 125 C into its own 600 pF cap_cmim output capacitor, and
 settles within 2 % of its final output in less than 10 us after enable. An sg13_hv PMOS pass
-device is driven by a PMOS-input folded-cascode error amplifier with Ahuja compensation. A
+device is driven by a PMOS-input folded-cascode error amplifier with Ahuja compensation, whose
+currents are fixed copies of the bias cell's; a 19 uA minimum load beside the pass device keeps
+the loop stable at light load without a share of the load current in the amplifier. A
 5-bit trim selects one of 32 taps of an rhigh divider, which sets a gain of 2 from a 0.6 V
 reference at code 16. The code is chosen on the tester at 27 C, 3.3 V and 1 mA and is then
 held. A beta-multiplier bias with its own start-up branch releases the pass gate and the
@@ -46,6 +48,58 @@ shortens the soft-start and has not been simulated. No capacitor beyond the on-c
 been simulated on VOUT. TRIM has been simulated static only, and a code change while the
 macro is enabled has not been simulated.
 
+## Floorplan (estimate)
+
+The macro is not drawn above its leaves yet, so its floorplan is an estimate. We use it for one
+purpose: the lengths of the routes between blocks, whose capacitance the top level
+`spice/begin_rail.spice` carries as estimated wire loads. No leaf's netlist holds these routes,
+and the extracted `ea` holds only its own wiring.
+
+The output capacitor sets the outline. `cout` is 73 cmim units of 74 um x 74 um (8.21 pF each at
+1.5 fF/um2), about 0.40 mm2 of plates. At an 80 um pitch they form an array of 11 columns and
+7 rows, 880 um x 560 um, with 4 of its 77 places free at the top right. The other blocks sit in a
+strip 220 um high above the array, so the outline is about 880 um x 790 um (0.70 mm2). Sizes of
+the undrawn blocks are estimated from their devices.
+
+| Block | Size (um) | Place (x, y of the lower left corner, um) | Sized from |
+|---|---|---|---|
+| `cout` | 880 x 560 | 0, 0 | 73 cmim units, 80 um pitch |
+| `softstart` | 160 x 125 | 10, 570 | 20 cmim units of 25.8 um at a 30 um pitch, the rhigh and two switches |
+| `ls` x6 | 180 x 90 | 0, 700 | each cell about 60 um x 45 um (six 0.3/40 um diodes, two small cmim) |
+| `divider` | 150 x 175 | 190, 570 | Ctop and Cbot, 19 cmim units of 25.8 um, over a string of 320 rhigh units |
+| `tapmux` | 60 x 40 | 345, 640 | 62 hv NMOS of 1/0.5 um; it abuts the string |
+| `ea` | 182 x 207 | 415, 570 | as drawn, turned so that GATE faces the pass and ISNK, ISRC face the bias |
+| `bias` | 120 x 80 | 615, 700 | long-channel MOS, 900 um of rppd and 1050 um of rhigh folded, one small cmim |
+| `pass` | 95 x 60 | 640, 575 | 150 um in 50 fingers of 3 um and the pull-up in their n-well ring, and the 1 x 240 um rppd minimum load folded in 8 bars |
+
+EN, VDDC and TRIM4 to TRIM0 enter at the top left beside the level shifters, and VREF at the left
+edge beside the soft-start. VIN enters at the top right. VOUT is the array's top plate, and the
+pass and `ea` reach it along the strip's lower edge. The free places at the top right of the
+array are kept for the protection blocks, with `ilim` beside the pass.
+
+The routes below are Manhattan lengths between the ports. Metal2 of 0.3 um width gives about
+0.075 fF/um over substrate (18 aF/um2 of area and 35 aF/um of fringe a side, from the kit's
+Magic extraction rules) and about 0.1 fF/um with a neighbour at 1 um. FB runs between grounded
+shields at 0.5 um, which gives about 0.15 fF/um. Each load is rounded up to 5 fF.
+
+| Net | From, to | Length (um) | Load (fF) |
+|---|---|---|---|
+| GATE | `ea` to the pass, then the gate strap along its fingers | 90 + 75 | 20 |
+| FB | tap mux to INP of `ea`, and back to Ctop and Cbot | 150, shielded | 25 |
+| SS | soft-start to INN of `ea`, past the divider | 250 | 25 |
+| ISNK, ISRC | bias to `ea` | 50 each | 5 each |
+| RUN | bias to the pass pull-up, and to the soft-start | 300 + 400 | 70 |
+| RUNB | bias to the soft-start | 400 | 40 |
+| VREF | pin to the soft-start | 50 | 5 |
+| ENH, ENBH | enable level shifter to the bias | 300 each | 30 each |
+| D4 to D0, DB4 to DB0 | trim level shifters to the tap mux | 300 each | 30 each |
+
+The tap lines T0 to T31 are under 30 um because the tap mux abuts the string, and EN and
+TRIM4 to TRIM0 run less than 30 um from their pins to the level shifters. These loads are
+below 3 fF and are left out. VIN, VOUT and VSS are wide buses whose capacitance does not
+matter here. The pass's width sets the length of the gate strap, so the estimate must be repeated when the
+pass is drawn. The strip above the array is 220 um high, which the drawn `ea` (207 um) still fits.
+
 ## Electrical characteristics
 
 Every figure below is a simulation in ngspice with the kit's models, and all of them share
@@ -54,15 +108,12 @@ except `ea`, which is simulated from its Magic layout as extracted (capacitance 
 merged back by `layout/merge_fingers.py`). No figure of the analog tables comes from the
 model. The runs are:
 
-- **CI**: `.ci/run` on a clean clone at commit a112163, that is `signoff run` of
-  `signoff/begin_rail.toml` and `signoff/ea.toml` at every corner, with 20 fixed-seed mismatch
-  samples where a row asks.
-- **X**: the crossing runs of doc/crossings.md (`make crossings` at commit 4138501), one run
-  each without mismatch.
-- **CI4**: `.ci/run` on a clean clone at commit c76aa75. Its figures equal those of CI for every
-  row that both runs hold, and it adds the rows of the model and the control logic.
-- **P**: `make plots` (`doc/plots.py`) on the circuit of commit a1bc1f8, whose decks differ
-  only by the `.save` and `wrdata` lines that the plots read. Its figures at the three corners
+- **CI**: `.ci/run` on a clean clone at commit 0a140cb (1466 s on 8 cores), that is `signoff run` of
+  `signoff/begin_rail.toml`, `signoff/crossings.toml` and `signoff/ea.toml` at every corner,
+  with 20 fixed-seed mismatch samples where a row asks.
+- **X**: the crossing runs of doc/crossings.md (`make crossings` and a `trim` run at the four
+  crossings on the same circuit), one run each without mismatch.
+- **P**: `make plots` (`doc/plots.py`) on the same circuit. Its figures at the three corners
   equal those of CI.
 
 Corners are tt (tt, 3.3 V, 27 C, typical passives, VDDC 1.2 V), ss_cold (ss, 2.7 V, -40 C,
@@ -76,66 +127,81 @@ start-up runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Output after trim | 10 uA to 5 mA, VIN 2.7/3.3/3.6 V, -40/27/125 C, no mismatch | 1.1990 | 1.2001 | 1.2059 | V | CI vout_trimmed |
-| Output error after trim | as above | | 0.136 | 0.495 | % | CI vout_trimmed |
-| Output error after trim | as above, at the four crossings | | | 0.549 | % | X |
-| Output after trim, with mismatch | 20 samples at each corner, -40/125 C, 2.7/3.6 V, 10 uA to 5 mA | 1.1950 | | 1.2091 | V | CI vout_trimmed_mismatch |
-| Output error after trim, with mismatch | as above | | | 0.759 | % | CI vout_trimmed_mismatch |
-| Output before trim | code 16, 27 C, 3.3 V, 1 mA, 20 samples at tt | 1.1834 | 1.2026 (mean) | 1.2131 | V | CI trim |
-| Output spread before trim | as above, one sigma | | 7.26 | | mV | CI trim |
-| Trim step | 27 C, 3.3 V, 1 mA, codes 0 to 31 | 2.781 | | 3.231 | mV | CI trim_codes |
-| Output at code 0 and code 31 | 27 C, 3.3 V, 1 mA | 1.1539 | | 1.2469 | V | CI trim_codes (tt) |
-| Load regulation, VOUT(10 uA) - VOUT(5 mA) | held code, VIN 2.7/3.3/3.6 V, -40/27/125 C | 0.37 | 1.72 | 6.58 | mV | CI vout_trimmed |
-| Line regulation, VOUT(3.6 V) - VOUT(2.7 V) | 10 uA, -40/27/125 C | 1.40 | 2.62 | 5.07 | mV | CI vout_trimmed |
-| Line regulation, VOUT(3.6 V) - VOUT(2.7 V) | 5 mA, -40/27/125 C | -0.39 | -0.14 | 0.41 | mV | CI vout_trimmed |
-| Output noise, 10 Hz to 100 kHz | .noise, VREF noiseless, 10 uA, 1 mA and 5 mA | 90 | 105 to 175 | 202 | uVrms | CI noise |
+| Output after trim | 10 uA to 5 mA, VIN 2.7/3.3/3.6 V, -40/27/125 C, no mismatch | 1.1989 | 1.2002 | 1.2022 | V | CI vout_trimmed |
+| Output error after trim | as above | | 0.067 | 0.186 | % | CI vout_trimmed |
+| Output error after trim | as above, at the four crossings | | | 0.229 | % | X |
+| Output after trim, with mismatch | 20 samples at each corner, -40/125 C, 2.7/3.6 V, 10 uA to 5 mA | 1.1969 | | 1.2050 | V | CI vout_trimmed_mismatch |
+| Output error after trim, with mismatch | as above | | | 0.416 | % | CI vout_trimmed_mismatch |
+| Output error after trim, with mismatch | ff, wcs passives, 3.6 V, 125 C, 20 samples | 0.151 | | 0.435 | % | CI vout_trimmed_ff_hot_wcs |
+| Output before trim | code 16, 27 C, 3.3 V, 1 mA, 20 samples at tt | 1.1893 | 1.1995 (mean) | 1.2088 | V | CI trim |
+| Output spread before trim | as above, one sigma | | 4.84 | | mV | CI trim |
+| Trim codes chosen | as above | 13 | | 20 | | CI trim |
+| Trim step | 27 C, 3.3 V, 1 mA, codes 0 to 31 | 2.78 | | | mV | CI trim_codes |
+| Change of the ea's input offset, 10 uA to 5 mA | 20 samples at tt | 0.27 | | 0.62 | mV | CI ea_offset_load |
+| Change of the ea's input offset, 10 uA to 5 mA | 20 samples at ff_slowrc | 1.56 | | 2.64 | mV | X |
+| Output noise, 10 Hz to 100 kHz | .noise, VREF noiseless, 10 uA, 1 mA and 5 mA | 143 | 153 to 155 | 175 | uVrms | CI noise |
 
-The load regulation is worst at ff_hot, 125 C and 3.6 V, where the output at 10 uA lies
-5.9 mV above 1.2 V. At light load the output rises with VIN, by up to 5.1 mV from 2.7 to 3.6 V.
+The output error after trim is worst at ff_hot, 125 C and 3.6 V, where the output at 10 uA
+lies above its 1 mA level: there the loads and the output PMOS cascode keep only 20 to 40 mV
+above their saturation voltage at the lightest load (doc/failures.md 43).
 
 ### Supply current
 
+The quiescent current holds the 19 uA minimum load beside the pass device (62 kOhm of rppd at
+1.2 V). No current of the amplifier follows the load, so the ground current is flat with load.
+
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Quiescent current from VIN | 10 uA load, tt only | | 28.7 | | uA | CI iq |
+| Quiescent current from VIN | 10 uA load, tt only | | 49.4 | | uA | CI iq |
 | Current from VDDC, enabled | 10 uA load, tt only | | 0.40 | | nA | CI iq |
-| Power-down current, VIN + VDDC + VREF | EN low, 125 C at each corner's process and supply | 4.4 | 13.9 | 40.2 | nA | CI power_down |
+| Power-down current, VIN + VDDC + VREF | EN low, 125 C at each corner's process and supply | 4.0 | 13.2 | 38.9 | nA | CI power_down |
+
+Ground current (VIN current less the load current), code 16, CI ground:
+
+| Load | ss_cold | tt | ff_hot | Unit |
+|---|---|---|---|---|
+| 10 uA | 39.1 | 49.4 | 65.6 | uA |
+| 100 uA | 39.1 | 49.4 | 65.6 | uA |
+| 1 mA | 39.1 | 49.4 | 65.5 | uA |
+| 5 mA | 39.1 | 49.3 | 65.5 | uA |
 
 ### Stability and transients
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Phase margin | 10 uA to 5 mA, codes 0/16/31, loop broken at the ea input and at GATE | 58.7 | 60.9 | 63.6 | deg | CI phase_margin |
-| Phase margin | as above, at the four crossings | 60.4 | | 62.8 | deg | X |
-| Crossover frequency, break at the ea input | 10 uA | 189 | 218 | 234 | kHz | CI loop |
-| Crossover frequency, break at the ea input | 5 mA | 681 | 735 | 772 | kHz | CI loop |
-| Supply rejection at 1 kHz | 5 mA | 60.3 | 75.3 | 75.3 | dB | CI psrr |
-| Supply rejection at 1 kHz | 5 mA, ss, 2.7 V, 125 C | 49.9 | | | dB | CI psrr_ss_hot |
-| Supply rejection at 1 kHz | 5 mA, the four crossings, also at 125 C with each crossing's process and passives | 41.8 | | 81.0 | dB | X |
-| Undershoot, step 100 uA to 5 mA | 1 us edges | 48.7 | 53.7 | 65.5 | mV | CI undershoot |
-| Undershoot, step 100 uA to 5 mA | 1 us edges, the four crossings | 47.2 | | 67.6 | mV | X |
-| Rise above the level after the step | as above | 35.6 | 51.0 | 82.7 | mV | CI loadstep |
-| Dip below the level after the release, 5 mA to 100 uA | 1 us edges | 19.9 | 37.2 | 115.3 | mV | CI loadstep |
-| Rise above the level at the release | 1 us edges | 28.9 | 33.9 | 34.4 | mV | CI loadstep |
-| Settling to 1 % after the step | from the end of the edge | 1.89 | 2.24 | 2.47 | us | CI loadstep |
-| Settling to 1 % after the release | from the end of the edge | 3.28 | 4.35 | 4.63 | us | CI loadstep |
+| Phase margin | 10 uA to 5 mA, codes 0/16/31, loop broken at the ea input and at GATE | 54.4 | 58.1 | 58.1 | deg | CI phase_margin |
+| Phase margin | as above, at the four crossings | 57.0 | | 59.7 | deg | X |
+| Phase margin with mismatch | FB break, code 16, 1 mA and 5 mA, 20 samples at tt | 78.5 | | 80.4 | deg | CI loop_mc_pm |
+| Crossover frequency, break at the ea input | 10 uA, code 16 | 251 | 290 | 313 | kHz | CI loop |
+| Crossover frequency, break at the ea input | 5 mA, code 16 | 260 | 310 | 356 | kHz | CI loop |
+| Supply rejection at 1 kHz | 5 mA | 46.7 | 58.5 | 70.5 | dB | CI psrr |
+| Supply rejection at 1 kHz | 5 mA, ss, 2.7 V, 125 C | 63.1 | | | dB | CI psrr_ss_hot |
+| Supply rejection at 1 kHz | 5 mA, ss, bcs passives, 2.7 V, 125 C, 20 samples | 59.4 | | 70.6 | dB | CI psrr_ss_hot_bcs |
+| Supply rejection at 1 kHz | 5 mA, the four crossings | 44.1 | | 74.8 | dB | X |
+| Undershoot, step 100 uA to 5 mA | 1 us edges | 80.4 | 87.0 | 104.7 | mV | CI undershoot |
+| Undershoot, step 100 uA to 5 mA | 1 us edges, the four crossings | 76.3 | | 113.9 | mV | X |
+| Rise above the level after the step | as above | 0 | 0 | 0 | mV | CI loadstep_rebound |
+| Overshoot at the release, 5 mA to 100 uA | 1 us edges | 103.7 | 110.1 | 127.0 | mV | CI loadstep |
+| Dip below the level after the release | 1 us edges | 0 | 0 | 4.4 | mV | CI loadstep_release_dip |
+| Settling to 1 % after the step | from the end of the edge | 0.68 | 0.78 | 0.98 | us | CI loadstep |
+| Settling to 1 % after the release | from the end of the edge | 0.78 | 0.86 | 1.05 | us | CI loadstep |
 
 ### Start-up and VREF
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Start-up, EN to VOUT within 2 % | 240 Ohm load (5 mA), VREF through 10 kOhm | 3.71 | 4.80 | 7.49 | us | CI startup |
-| Start-up, EN to VOUT within 2 % | as above, the four crossings | 4.29 | | 5.08 | us | X |
-| Start-up overshoot | as above | 5.0 | 14.7 | 32.6 | mV | CI startup |
+| Start-up, EN to VOUT within 2 % | 240 Ohm load (5 mA), VREF through 10 kOhm | 2.91 | 2.91 | 5.20 | us | CI startup |
+| Start-up, EN to VOUT within 2 % | as above, the four crossings | 2.36 | | 4.29 | us | X |
+| Start-up overshoot | as above | 0.0 | 0.0 | 48.1 | mV | CI startup |
 | Bias current to 90 % | from EN, and after a 100 us VIN ramp with EN high | 0.076 | 0.076 | 0.091 | us | CI bias_startup |
-| EN to RUN at half VIN | 240 Ohm load | 0.346 | 0.356 | 0.470 | us | P startup |
-| EN to SS at 98 % of its final value | 240 Ohm load, VREF through 10 kOhm | 1.94 | 2.68 | 3.73 | us | P startup |
+| EN to RUN at half VIN | 240 Ohm load | 0.347 | 0.357 | 0.470 | us | P startup |
+| EN to SS at 98 % of its final value | 240 Ohm load, VREF through 10 kOhm | 1.99 | 2.65 | 3.64 | us | P startup |
 | Supply lockout, VIN at which RUN is released | VIN ramp 0 to vdd in 100 us, EN high | 1.66 | 1.83 | 1.93 | V | CI bias_start |
 | Supply lockout | as above, the four crossings | 1.61 | | 1.98 | V | X |
-| Highest VOUT during a VIN ramp | 0 to vdd in 100 us, EN high, 10 uA | | 1.202 | 1.206 | V | CI vin_ramp_vout |
-| Charge drawn from VREF at each enable | EN edge to 20 us, through 10 kOhm | 10.8 | 11.8 | 13.1 | pC | P startup |
-| Peak current from VREF at enable | as above | 15.6 | 19.4 | 24.5 | uA | P startup |
-| VREF current once settled, magnitude | average over 18 to 20 us, EN edge at 1 us | | 0.04 | 0.11 | nA | P startup |
+| Highest VOUT during a VIN ramp | 0 to vdd in 100 us, EN high, 10 uA | | 1.202 | 1.203 | V | CI vin_ramp_vout |
+| Charge drawn from VREF at each enable | EN edge to 20 us, through 10 kOhm | 10.9 | 12.2 | 13.2 | pC | P startup |
+| Peak current from VREF at enable | as above | 15.6 | 19.5 | 24.3 | uA | P startup |
+| VREF current once settled, magnitude | average over 18 to 20 us, EN edge at 1 us | | 0.05 | 0.06 | nA | P startup |
 
 ## Control logic rail_ctrl
 
@@ -162,13 +228,13 @@ completes.
 
 | Figure | Value | Run |
 |---|---|---|
-| Testbench failures (random and directed sequences, runts on en_req, trim lock, reset test with no unknown output) | 0 of 1,512,693 checks | CI4 logic_bench, RTL in Icarus |
-| Synchronised request to ready, 50 MHz | 10.02 us | CI4 logic bench |
-| en_req edge to ready, 50 MHz | 10.054 us | CI4 logic bench |
-| Routing violations after the stock flow | 0 | CI4 logic_route |
-| Worst slack, slow library (1.08 V, 125 C), 50 MHz, 5 % derate | 0.584 ns | CI4 logic_slack_slow |
-| Worst slack, fast library (1.32 V, -40 C), 50 MHz, 5 % derate | 0.128 ns | CI4 logic_slack_fast |
-| ready after VOUT is within 2 % of its final value, 5 mA, rail_ctrl in Icarus through d_cosim driving EN through a kit buffer | 5.20 us at tt, 2.51 us at ss_cold | CI4 logic_ready_margin, schematic leaves with ea extracted |
+| Testbench failures (random and directed sequences, runts on en_req, trim lock, reset test with no unknown output) | 0 of 1,512,693 checks | CI logic_bench, RTL in Icarus |
+| Synchronised request to ready, 50 MHz | 10.02 us | CI logic bench |
+| en_req edge to ready, 50 MHz | 10.054 us | CI logic bench |
+| Routing violations after the stock flow | 0 | CI logic_route |
+| Worst slack, slow library (1.08 V, 125 C), 50 MHz, 5 % derate | 0.584 ns | CI logic_slack_slow |
+| Worst slack, fast library (1.32 V, -40 C), 50 MHz, 5 % derate | 0.128 ns | CI logic_slack_fast |
+| ready after VOUT is within 2 % of its final value, 5 mA, rail_ctrl in Icarus through d_cosim driving EN through a kit buffer | 7.10 us at tt, 4.80 us at ss_cold | CI logic_ready_margin, schematic leaves with ea extracted |
 
 The worst slack at both corners is a hold path. The flow runs on a 115 um square die; the stock
 power grid needs about 55 um of core width.
@@ -180,23 +246,22 @@ ea's input error at the load, corrected for the output and supply against its be
 through the loop gain and the line term, and beta is the divider and tap mux ratio at the
 code. The output noise is the ea's input noise and the divider's noise at FB, added as powers
 and divided by beta. The `model` bench simulates the divider and tap mux at codes 0, 16 and 31,
-and ea with its bias, pass, sense and soft-start in a loop closed by an ideal ratio at 10 uA,
+and ea with its bias, pass and soft-start in a loop closed by an ideal ratio at 10 uA,
 1 mA and 5 mA, at the row's corner. It then runs the model and simulates the whole macro at
 the same nine points.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Largest DC output error of the model against the macro | 0.0014 mV | 0.0015 mV | 0.0019 mV | CI4 model_agreement |
-| Output noise at 1 mA, code 16, model | 129.5 uVrms | 110.4 uVrms | 158.5 uVrms | CI4 model bench (model) |
-| Output noise at 1 mA, code 16, macro's .noise | 126.4 uVrms | 106.0 uVrms | 156.2 uVrms | CI4 model bench |
-| ea input error, 10 uA / 1 mA / 5 mA | 0.61 / -0.15 / -0.25 mV | 0.10 / -0.06 / -0.13 mV | 2.85 / -0.49 / -0.44 mV | CI4 model bench |
-| Loop DC gain, 10 uA / 1 mA / 5 mA | 12,100 / 1.5e6 / 3.2e5 | 99,800 / 1.3e6 / 2.9e5 | 1,950 / 6.7e5 / 3.4e5 | CI4 model bench |
+| Largest DC output error of the model against the macro | 0.0014 mV | 0.0015 mV | 0.0019 mV | CI model_agreement |
+| Output noise at 1 mA, code 16, model | 159.8 uVrms | 155.0 uVrms | 177.1 uVrms | CI model bench (model) |
+| Output noise at 1 mA, code 16, macro's .noise | 153.0 uVrms | 143.2 uVrms | 173.0 uVrms | CI model bench |
+| ea input error, 10 uA / 1 mA / 5 mA | 0.20 / -0.12 / -0.22 mV | 0.02 / -0.04 / -0.14 mV | 0.99 / -0.42 / -0.66 mV | CI model bench |
+| Loop DC gain, 10 uA / 1 mA / 5 mA | 14,700 / 3.7e5 / 5.3e5 | 1.6e5 / 6.3e5 / 2.1e5 | 2,780 / 9.0e4 / 4.3e5 | CI model bench |
 
 Because the ea's parameters come from a fixture that holds the same netlists, the agreement
 shows how the model splits the output into its terms more than any simplified physics.
-Through the model, 10,000 parts drawn from 30 mismatch samples at tt all trim within 1 %, with
-a worst trimmed error of 0.634 % (`make trim-yield`, doc/trim_yield.md). That estimate does not
-draw temperature or process.
+The trim yield through the model (`make trim-yield`, doc/trim_yield.md) was run on the
+amplifier with the ISENSE share and has not been rerun on this one.
 
 ## Start-up sequence
 
@@ -207,13 +272,13 @@ draw temperature or process.
    EN. Before RUN the pass gate is held at VIN and the soft-start capacitor is held at 0 V.
 4. RUN releases the gate pull-up and the discharge switch, and closes the series switch from
    VREF. SS then charges from VREF through the source impedance and the soft-start rhigh into
-   about 20 pF of cmim, and reaches 98 % 1.9 to 3.7 us after EN (P, with 10 kOhm at VREF).
+   about 20 pF of cmim, and reaches 98 % 2.0 to 3.6 us after EN (P, with 10 kOhm at VREF).
 5. The loop drives VOUT to SS times the divider's gain (2 at code 16). VOUT lags the
-   soft-start ramp, and is within 2 % of its final value 3.7 to 7.5 us after EN (CI), 1.8 to
-   3.8 us after SS has reached 98 %. The overshoot is 5 to 33 mV.
+   soft-start ramp, and is within 2 % of its final value 2.9 to 5.2 us after EN (CI). The
+   overshoot is 0 to 48 mV, largest at ff_hot.
 
 When VIN ramps up slowly with EN already high, RUN waits for the lockout, and VOUT stays below
-1.206 V (CI). Turn-off by EN low and re-enable shortly after have not been simulated. The
+1.203 V (CI). Turn-off by EN low and re-enable shortly after have not been simulated. The
 soft-start capacitor is discharged at every disable, so each enable draws its charge from VREF
 again.
 
@@ -233,9 +298,9 @@ edge to 20 us (`doc/plots.py`, from `startup_pins.dat` of each run).
 
 | Corner | Charge per enable | Peak current |
 |---|---|---|
-| tt | 11.8 pC | 19.4 uA |
-| ss_cold | 13.1 pC | 15.6 uA |
-| ff_hot | 10.8 pC | 24.5 uA |
+| tt | 12.2 pC | 19.5 uA |
+| ss_cold | 13.2 pC | 15.6 uA |
+| ff_hot | 10.9 pC | 24.3 uA |
 
 This agrees with 20 pF times 0.6 V at typical cmim (12 pC), scaled by the cmim corner. A
 reference that cannot supply this charge within about 3 us will lengthen the start-up.
@@ -258,14 +323,13 @@ With the code-16 line alone it prints `measure N`, and with the second line too 
 `code N`, the code to hold. A missing, garbled or out-of-range measurement, a code outside 0 to
 31 or an output that no code can bring to 1.2 V ends with exit status 2. The `trim` bench runs
 this procedure on the transistor netlist inside one mismatch draw. Over the 20 mismatch samples
-of CI it chose codes 12 to 22.
+of CI at tt it chose codes 13 to 20.
 
 ## Plots
 
 Every plot is made by `make plots` (P), which runs the benches through `signoff sim` into
 `build/plots` and draws from the data that they write. The view is schematic leaves with `ea`
-extracted, and each title names it with the corner. A full run took 14.6 minutes on two
-cores, most of it in the 84 trim runs.
+extracted, and each title names it with the corner.
 
 | Plot | Bench | Corners |
 |---|---|---|
@@ -291,25 +355,20 @@ held. It stays at 16 without mismatch. The drawn `ea` is shown in `doc/ea_layout
 
 ## What is not met
 
-- **Output noise (stretch).** The integrated output noise is 90 to 202 uVrms over the corners
-  and loads, against a stretch limit of 60 uVrms. It is worst at ff_hot and 10 uA. In the
-  extracted amplifier at tt (P noise, shares by device role) the PMOS loads give 62 to 67 % of
-  the noise power and the NMOS sinks 23 to 29 %, because their gm is about nine times that of
-  the input pair (doc/failures.md 19); the input pair gives 4.3 to 4.7 %. Below about 1 kHz
-  the density falls as 1/sqrt(f), so flicker noise dominates there (noise plot). The row is printed and gates
-  nothing.
-- **Offset change with load.** The amplifier's input offset moves by 0.18 to 2.61 mV between
-  10 uA and 5 mA over 20 samples at tt, and by up to 5.67 mV at ff_slowrc, against a budget of
-  0.75 mV (own row `ea_offset_load`). A trim at 1 mA cannot remove this part. It is included
-  in the trimmed output with mismatch above, which stays within 1 %.
-- **Dip after the load release.** After a 5 mA to 100 uA release with a 1 us edge the output
-  first rises and then dips below its level, by 115 mV at ff_hot and 20 to 37 mV at the other
-  corners, and settles to 1 % within 4.6 us (doc/failures.md 17). The cause is the filtered
-  share of the pass current that biases the amplifier, whose change moves the cascode nodes
-  and couples into GATE through the compensation capacitor.
-- **Two design targets.** The ea's DC gain on its own is 50 to 63 dB over the corners against a
-  target of 70 dB, and VOUT lags the soft-start by 1.8 to 3.8 us against a target of 0.5 us
-  (doc/failures.md 30). No row fails on either.
+- **Output noise (stretch).** The integrated output noise is 143 to 175 uVrms over the corners
+  and loads, against a stretch limit of 60 uVrms, worst at ff_hot. At tt the amplifier's PMOS
+  loads give 50 % of the noise power, its NMOS sinks 22 %, the bias cell 19 % and the input
+  pair 5 % (CI noise, shares by device role with the degeneration resistors). In this topology
+  the loop fixes gm_c/gm1 and the GATE ceiling keeps the loads near weak inversion, so their
+  noise stays far above the pair's (design review P1). The row is printed and gates nothing.
+- **Phase margin aim.** The row (45 deg) is met with 54.4 deg at ff_hot, 10 uA, against a
+  design aim of 55 deg with the extracted amplifier (doc/failures.md 41).
+- **Offset change with load at ff_slowrc.** Up to 2.64 mV between 10 uA and 5 mA at ff MOS,
+  wcs passives, 3.6 V, 125 C, against 0.62 mV at tt (doc/failures.md 43). The trimmed output
+  with mismatch there stays within 0.44 %.
+- **Overshoot at the load release.** A 5 mA to 100 uA release with a 1 us edge lifts the output
+  by 104 to 127 mV (7 to 11 %) for about 1 us. There is no limit on it in the specification.
+- **Two design targets of the first budget.** The ea's DC gain on its own and the loop lag at
+  start-up are not rows (doc/failures.md 30); `ea_rise` gives the gain of the drawn amplifier.
 
-The noise and the offset change stand in `signoff/pending`. The dip has no limit of its own
-in the specification; `loadstep` prints it as `undershoot_release_mv`.
+The noise and the phase margin aim stand in `signoff/pending`.

@@ -176,9 +176,10 @@ the project's benches, on the schematic.
     a test of its command line was added.
 32. **Negative open-loop DC gain in some mismatch samples.** The model bench's ea fixture gives
     a negative open-loop DC gain at 1 mA in 10 of 30 samples at tt (-5.5e6 to -5.8e4), and a
-    positive one in every nominal corner run: with mismatch, a path inside ea and pass (the
-    ISENSE share is the likely one; not traced) makes the output conductance at GATE slightly
-    negative, so the open loop has a real pole in the right half plane far below 1 Hz. The
+    positive one in every nominal corner run: with mismatch, the ISENSE share's own loop (GATE,
+    sense, share, every branch, mismatch current into GATE) makes the output conductance at
+    GATE slightly negative, so the open loop has a real pole in the right half plane at 6 to
+    17 Hz (design review W2, where opening the share at ac alone gave the normal sign). The
     outer loop gain is some 1e5 times larger than that conductance, so the closed loop holds
     its point: `loadstep` with 6 mismatch samples at tt (`signoff sim ... loadstep --corner tt
     --samples 6`) settled in 2.2 to 2.3 us after the step and 4.2 to 4.5 us after the release in
@@ -186,3 +187,63 @@ the project's benches, on the schematic.
     negative gain was not measured; at one in three, all six positive has a chance of 9 %).
     Above that pole the loop's phase is the same, so
     phase margins are unchanged. The model accepts a negative gain where |A beta| > 1.
+
+Entries 33 to 42 are the rework of `ea` without the ISENSE share (fixed bias, a 20 uA minimum
+load in `pass`). "Scratch" runs are single ngspice decks of a candidate ea inside the macro
+(schematic, code 16, loop by Tian at both breaks, 20 mismatch seeds of the kit's mismatch
+sections where a sigma is given); the others are `signoff sim` runs of the project's benches.
+
+33. **Attempt 1: a ratioed output branch.** Diode side 6.2 uA, output side 24.8 uA (k = 4), no
+    minimum load: VOUT 1.280 V at tt (scratch). Cause: the tail's share enters the balance as
+    (k - 1) I_tail/2, and every ratio error of the branch currents (channel-length modulation,
+    the end resistance of scaled rppd) reaches the input multiplied by I_branch/Gm, about
+    2.5 V. The light-load margin at the GATE break was also 38.7 deg. Fix: symmetric branches,
+    and a minimum load that lifts gm_pass at 10 uA, so that the branches need 9 uA and not 25.
+34. **Sinks in triode.** X2 0.49 V with the sinks at 0.22 V of Vds against 0.27 V of Vdsat: the
+    ea's gain fell to about 110 and VOUT moved 5 mV from 10 uA to 5 mA (scratch, design review
+    Q5). Fix: wider sinks, 0.15 V of degeneration, and a VBN replica with a high-density
+    cascode copy (MNBC 0.6/4).
+35. **Offset from the degeneration resistors.** Untrimmed output sigma 19.8 mV over 20 seeds at
+    tt (scratch, design review Q4). Cause: the kit's rppd mismatch scales as about
+    1.85 %·um/sqrt(area), so a 0.5 x 44 um resistor has 0.39 % (a one-resistor deck over 30
+    seeds), and the branch currents are referred to the input by about 1.2 V. Fix: RS1, RS2 and
+    RL1, RL2 4 um wide (960 and 400 um2), loads 1400 um2: 6.4 mV (scratch).
+36. **Output cascode in triode at the GATE ceiling.** ff, 3.6 V, 125 C, 10 uA: MPC2 at 0.05 V,
+    loop gain 41, VOUT 1.234 V at 10 uA against 1.199 V at 1 mA (scratch, design review Q1).
+    Fix: loads and PMOS cascodes near weak inversion (280/5 and 150/1.5), 0.06 V of load
+    degeneration, and a VBP replica that puts Z1, Z2 just above the loads' Vdsat.
+37. **Start-up stall at ss_cold.** With MNBR's gate on the sinks' NB, VBN railed to VIN while
+    the sink gates charged, the pair lost its headroom and VOUT took 14.6 us to 2 % (scratch,
+    design review Q3). Fix: MNBR's gate on VBN: 5.3 us (scratch).
+38. **Offset change with load at its limit.** Mean 0.57 mV, worst 0.77 mV over 20 seeds at tt
+    (scratch): the ea's DC gain was 1870 (open-loop deck, the pass as load). Longer NMOS
+    cascodes did not change it and longer PMOS cascodes made it worse, as the loads moved
+    toward triode. Fix: tail 0.8 x ISNK, so gm1 rose about 27 %: mean 0.49 mV, worst 0.65 mV (scratch). The
+    drawn ea still gave 0.79 mV in one sample of 20 (`make test`), so the sinks' degeneration went
+    from 0.15 to 0.21 V, which raises their output resistance: 0.27 to 0.62 mV in CI.
+39. **VBP latched low after enable.** With MPBR a load copy on Y1 at 0.9 of the loads' density,
+    the VBP replica had a second state (MPBR saturated, MPBC under body effect): VBP 0.46 V,
+    MPC2 in triode, and `loadstep` at tt gave 418 mV of undershoot and 367 mV of overshoot at
+    the release. An operating point found the good state; the start-up transient found the
+    other. Fix: MPBR self-biased, its gate on VBP, which has one state: 90 mV of undershoot.
+40. **Start-up overshoot of 316 mV at ff_hot.** VBP settled 2 us after RUN (0.58 uA into the
+    cascode gates) while MNC2 already pulled GATE down and MPC2 was off. Fix: MNPB at 1 x ISRC
+    (0.6 uA more): 47 mV (`startup`, extracted ea).
+41. **Phase margin of the drawn ea against its aim of 55 deg.** CC units of 21.5 um: 52.5 deg
+    at ff_hot, 10 uA, FB break; 23 um: 52.2 deg at ss_cold, 5 mA, GATE break; 22.2 um:
+    55.1 deg at ff_hot and 54.4 deg at ss_cold (`loop` at the three corners, extracted ea).
+    The extracted wiring on GATE lowers the light-load pole pair and damps the inner loop, so
+    the two bounds meet near 54.5 deg at these currents. More gm_c or minimum load costs Iq,
+    which is at its 50 uA design figure. CC 22.2 um is kept; with the sinks' degeneration at
+    0.21 V (entry 38) CI gives 54.4 deg at ff_hot and 54.6 deg at ss_cold.
+42. **ea layout, found by DRC and LVS on the way.** The GDS post-step added nSD over every
+    resistor body, so the kit's LVS would have read the rppd bars as rhigh: it now adds nSD
+    over rhigh only. A Tcl loop variable named `top` overwrote the top cell's name and Magic
+    wrote no GDS. A VBP trunk 6 um left of MPBR's gate shorted VBN to VBP (LVS); at 4 um and
+    8 um it was clean, and 4 um is used. The cause of the short was not traced.
+43. **Offset change with load at ff_slowrc.** `ea_offset` at ff MOS, wcs passives, 3.6 V,
+    125 C (`make crossings`, 20 samples): 1.56 to 2.64 mV between 10 uA and 5 mA, against 0.23
+    to 0.62 mV at tt. Cause: at 10 uA GATE sits 0.46 V below VIN there, and the loads and MPC2
+    keep only 20 to 40 mV above their Vdsat, so the ea's gain falls at the lightest load. The
+    trimmed output there stays within 0.44 % over 20 samples (CI). Not fixed: more ceiling headroom
+    needs a larger minimum load (quiescent current) or a smaller load degeneration (offset).
