@@ -171,7 +171,7 @@ T {RS2 4 x 336 um rppd: matched to RS1} 2860 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 600 0 0 {name=RBR w=0.5u l=700u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 570 0 0 {name=l83 lab=SR}
 C {lab_pin.sym} 2800 630 0 0 {name=l84 lab=VSS}
-T {RBR 0.5 x 500 um rppd: the degeneration voltage in the VBN replica} 2860 580 0 0 0.2 0.2 {}
+T {RBR 0.5 x 700 um rppd: the degeneration voltage in the VBN replica} 2860 580 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 2800 800 0 0 {name=RPB w=0.5u l=350u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 770 0 0 {name=l85 lab=SP}
