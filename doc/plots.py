@@ -14,8 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
-from begin_rail.measure import (MeasureError, average, noise_contributions, read_columns, source_charge,  # noqa: E402
-                                tian_loop_gain, time_to_fraction)
+from begin_rail.measure import (MeasureError, average, noise_contributions, read_columns, read_loop_gain,  # noqa: E402
+                                source_charge, time_to_fraction)
 
 CONFIG = "signoff/begin_rail.toml"
 OUT = "build/plots"
@@ -143,12 +143,8 @@ def plot_loadstep():
 
 # LOOP GAIN
 def loop_gain(load, code, point):
-    runs = [columns("tt", "loop", "tt", f"loop_{load}_{code}_{point}_{run}.dat", 5) for run in ("v", "i")]
-    if runs[0][0] != runs[1][0]:
-        raise MeasureError(f"loop {load} {code} {point}: the two runs have different frequencies")
-    (f, *a), (_, *b) = runs
-    gain = [tian_loop_gain(complex(a[0][k], a[1][k]), complex(a[2][k], a[3][k]),
-                           complex(b[0][k], b[1][k]), complex(b[2][k], b[3][k])) for k in range(len(f))]
+    folder = run_folder("tt", "loop", "tt")
+    f, gain = read_loop_gain(*(os.path.join(folder, f"loop_{load}_{code}_{point}_{run}.dat") for run in ("v", "i")))
     phases = [math.degrees(cmath.phase(gain[0]))]
     for value in gain[1:]:
         step = math.degrees(cmath.phase(value)) - phases[-1]

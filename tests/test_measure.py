@@ -336,6 +336,11 @@ def test_ea_roles_of_degeneration_resistors():
                                 "X6 n_c VSS VSS rppd l=25u w=0.5u\n.ends")
     roles = measure.ea_roles(bars)
     assert [roles[name] for name in ("x1", "x2", "x3", "x4", "x6")] == ["ea_sinks"] * 3 + ["ea_other"] * 2
+    # a net that a MOS touches ends a chain, even where two bars meet on it
+    tapped = EA_SCHEMATIC.replace(".ends", "XMT S1 VBN NT VSS sg13_hv_nmos w=1u l=1u ng=1 m=1\n"
+                                  "XR1 S1 NT VSS rppd w=4u l=100u m=1 b=0\nXR2 NT VSS VSS rppd w=4u l=100u m=1 b=0\n.ends")
+    roles = measure.ea_roles(tapped)
+    assert (roles["xr1"], roles["xr2"]) == ("ea_other", "ea_other")
 
 
 def test_ea_roles_refuses_bad_netlists():

@@ -338,6 +338,7 @@ def ea_roles(text):
         raise MeasureError("no devices of .subckt ea in the netlist")
     roles = {}
     resistors = {}
+    mos_nets = set()
     for line in lines:
         words = line.lower().split()
         if len(words) > 4 and words[4] in ("rppd", "rhigh"):
@@ -350,6 +351,7 @@ def ea_roles(text):
         if len(nodes) != 4:
             raise MeasureError(f"MOS {words[0]} has {len(nodes)} nodes, not 4")
         drain, gate, source, _ = nodes
+        mos_nets.update((drain, gate, source))
         kind = kind[-4:]
         role = "ea_other"
         for name, want, gates, channels in EA_ROLES:
@@ -359,11 +361,11 @@ def ea_roles(text):
         roles[words[0]] = role
     if not roles:
         raise MeasureError("no MOS devices in .subckt ea")
-    roles.update(_resistor_roles(resistors))
+    roles.update(_resistor_roles(resistors, mos_nets))
     return roles
 
 
-def _resistor_roles(resistors):
+def _resistor_roles(resistors, mos_nets):
     """Degeneration resistors by the nets at the ends of their chain: a drawn resistor is bars in
     series, joined by nets that two bars and nothing else touch."""
     count = {}
@@ -372,10 +374,12 @@ def _resistor_roles(resistors):
             count[net] = count.get(net, 0) + 1
 
     def joint(net):
-        return count[net] == 2 and net not in ("vss", "vin")
+        return count[net] == 2 and net not in mos_nets and net not in ("vss", "vin")
 
     roles = {}
     for name in resistors:
+        if name in roles:
+            continue
         chain, todo = {name}, [name]
         while todo:
             for net in resistors[todo.pop()]:
@@ -385,5 +389,6 @@ def _resistor_roles(resistors):
                             chain.add(other)
                             todo.append(other)
         ends = {net for member in chain for net in resistors[member] if not joint(net)}
-        roles[name] = next((role for role, pairs in EA_RESISTOR_ROLES if ends in pairs), "ea_other")
+        role = next((role for role, pairs in EA_RESISTOR_ROLES if ends in pairs), "ea_other")
+        roles.update(dict.fromkeys(chain, role))
     return roles
