@@ -14,7 +14,10 @@
 .include pins.spice
 .param code=16 vddc=1.2 iload=1m
 Vin VIN 0 dc {vdd} ac 1
-Ven EN 0 {vddc}
+* EN from a VDDC-level source through 2 kOhm, as the control logic's output cell drives it;
+* the operating point under .noise is a DC analysis, so the source has no edge.
+Ven en_s 0 {vddc}
+Ren en_s EN 2k
 Xdut VIN 0 VDDC EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VOUT begin_rail
 Bload VOUT 0 I={iload}*tanh(v(VOUT)/0.05)
 .control

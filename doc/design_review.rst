@@ -221,7 +221,8 @@ that a row relies on; *low* is a documentation or method fault.
      - Benches drove EN from an ideal source
      - ``loop``, ``psrr``, ``ea_offset`` and ``ea_dc``.
      - low
-     - EN through 2 kOhm from a VDDC-level source in each (a DC analysis has no edge).
+     - EN through 2 kOhm from a VDDC-level source in each, and in ``noise`` too (a DC
+       analysis has no edge).
      - The decks.
    * - P1
      - The first rule for the share could not be met with the loop, Iq and noise
