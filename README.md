@@ -70,7 +70,10 @@ begin_rail (28 of 28 rows and 3 of 3 planted faults), for crossings (2 of 2 rows
 (DRC, LVS, its own row on the extracted netlist, its fault). `signoff/pending` still lists the
 stretch noise row, a design aim and review faults not built yet; only SIGNOFF PASS is signed
 off, and the protection blocks and the model's block benches are still to come. The whole
-`.ci/run` took 1466 s (24 min 26 s) on 8 cores, while `make plots` ran beside it on two.
+`.ci/run` took 1466 s (24 min 26 s) on 8 cores, while `make plots` ran beside it on two. A last
+clean-clone `.ci/run` at commit b2712ae (since 0a140cb: docs, the noise bench's EN through
+2 kOhm, the degeneration-chain grouping of the noise shares and the plots' loop reading) gave
+the same worst figure for every row, in 1274 s (21 min 14 s).
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
