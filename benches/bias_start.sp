@@ -26,7 +26,7 @@ Rena en_a ENA 2k
 Xlsa VINA VDDC 0 ENA ENHA ENBHA ls
 Xba VINA 0 ENHA ENBHA ISNKA ISRCA RUNA RUNBA bias
 Vma ISRCA ISRCA_ea 0
-Xea_a VINA 0 inpa inpa GATEA_ VOUTA ISNKA ISRCA_ea ea
+Xea_a VINA 0 inpa inpa GATEA_ VOUTA ISNKA ISRCA_ea RUNA RUNBA ea
 Vinpa inpa 0 0.6
 Vouta VOUTA 0 1.2
 Xpa VINA 0 GATEA_ VOUTA RUNA pass
@@ -36,7 +36,7 @@ Renb VDDC ENB 2k
 Xlsb VINB VDDC 0 ENB ENHB ENBHB ls
 Xbb VINB 0 ENHB ENBHB ISNKB ISRCB RUNB_ RUNBB bias
 Vmb ISRCB ISRCB_ea 0
-Xea_b VINB 0 inpb inpb GATEB_ VOUTB ISNKB ISRCB_ea ea
+Xea_b VINB 0 inpb inpb GATEB_ VOUTB ISNKB ISRCB_ea RUNB_ RUNBB ea
 Vinpb inpb 0 0.6
 Voutb VOUTB 0 1.2
 Xpb VINB 0 GATEB_ VOUTB RUNB_ pass

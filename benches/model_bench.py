@@ -56,7 +56,7 @@ Xbias VIN 0 ENH ENBH ISNK ISRC RUN RUNB bias
 Vref vref_s 0 dc 0.6 ac 1
 Rref vref_s VREF 10k noisy=0
 Xss VIN 0 VREF SS RUN RUNB softstart
-Xea VIN 0 INP SS GATE VOUT ISNK ISRC ea
+Xea VIN 0 INP SS GATE VOUT ISNK ISRC RUN RUNB ea
 Xpass VIN 0 GATE VOUT RUN pass
 Xcout VOUT 0 cout
 Vbeta BETA 0 0.5

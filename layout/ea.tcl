@@ -342,7 +342,9 @@ set devices [dict create \
     MNC1 {Y1 VBN X1} MNC2 {GATE VBN X2} MNBC {VBN VBN RN} MNBR {RN VBN SR} \
     MPC1 {Y1 VBP Z1} MPC2 {GATE VBP Z2} MPBC {VBP VBP RP} \
     MPL1 {Z1 Y1 P1} MPL2 {Z2 Y1 P2} MPBR {RP VBP PR} \
-    MPB {ISNK ISNK VIN} MPT {TAIL ISNK VIN} MPNB {VBN ISNK VIN}]
+    MPB {ISNK ISNK VIN} MPT {TAIL ISNK VIN} MPNB {VBN ISNK VIN} \
+    MNPBK {VBP KPG SPK} MSPK {KPG RUNB ISRC} MSPD {KPG RUN VSS} \
+    MPBRK {RPK KCG PRK} MPBCK {VBP KCG RPK} MSCK {KCG RUN VBP} MSCU {KCG RUNB VIN}]
 
 # UNIT CELLS
 set p_up    [unit sg13_hv_pmos 10 5 top]
@@ -359,10 +361,16 @@ set n_pb    [unit sg13_hv_nmos 8 11 bottom]
 set n_casc  [unit sg13_hv_nmos 9 1 top]
 set n_bc    [unit sg13_hv_nmos 0.6 4 top]
 set n_br    [unit sg13_hv_nmos 1.5 8 top]
+set n_spk   [unit sg13_hv_nmos 1 0.45 top]
+set n_spd   [unit sg13_hv_nmos 0.5 4 top]
+set p_sck   [unit sg13_hv_pmos 1 0.5 bottom]
+set p_scu   [unit sg13_hv_pmos 0.5 4 bottom]
 set r_source [bars 4 42 16]
 set r_bias   [bars 0.5 25 56]
 set r_load   [bars 4 50 4]
 set r_lr     [bars 0.5 50 2]
+set r_pbk    [bars 0.5 19.45 6]
+set r_lrk    [bars 1.5 50 2]
 set cc_unit  [device cap_cmim w 22.2 l 22.2]
 load $top
 
@@ -373,10 +381,10 @@ set nmos_ring_left 3.0
 set x_port 1.0     ;# ports on track ends left of the rings
 
 # SOURCE RESISTORS below the NMOS ring, upper ends in line
-# RS1, RS2: 8 bars of 42 um each, ABBA; RB, RPB, RBR: 14, 14 and 28 bars of 25 um
+# RS1, RS2: 8 bars of 42 um each, ABBA; RB, RPB, RBR: 14, 14 and 28 bars of 25 um; RPBK: 6 bars of 19.45 um
 set y_head 32.0
 set x [expr {$nmos_ring_left + 1.0}]
-foreach {name cell} [list RS $r_source RBIAS $r_bias] {
+foreach {name cell} [list RS $r_source RBIAS $r_bias RPBK $r_pbk] {
     lassign [bounds $cell] x1 y1 x2 y2
     put $name $cell [expr {$x - $x1}] [expr {$y_head - [lindex [mark $cell R1_0] 1]}]
     set x [expr {$x + $x2 - $x1 + 3.0}]
@@ -388,27 +396,31 @@ chain RS {1 2 5 6 9 10 13 14}
 chain RBIAS [span 0 13]
 chain RBIAS [span 14 27]
 chain RBIAS [span 28 55]
-set y [channel RES [expr {$y_head + 1.2}] {VSS S1 S2 SB SP SR} {}]
+chain RPBK [span 0 5]
+set y [channel RES [expr {$y_head + 1.2}] {VSS S1 S2 SB SP SR SPK} {}]
 foreach {bar net} {0 S1 1 S2 14 VSS 15 VSS} {
     tap RS R1_$bar [at RES lower $net]
 }
 foreach {bar net} {0 SB 13 VSS 14 SP 27 VSS 28 SR 55 VSS} {
     tap RBIAS R1_$bar [at RES lower $net]
 }
+foreach {bar net} {0 SPK 5 VSS} {
+    tap RPBK R1_$bar [at RES lower $net]
+}
 lanes RES $x_port $x_bars_right
 
-# NMOS RING: sinks (gates down) under the channel; input pair, bias replica and NMOS cascodes over it
+# NMOS RING: sinks and MNPBK (gates down) under the channel; pair, replica, cascodes and switches over it
 set nmos_ring_bottom [expr {$y + 1.5}]
 set gate_sink [expr {$nmos_ring_bottom + 1.0}]
 set y_sink [expr {$gate_sink + $margin}]
-set units_sink [pattern dbABBAABBApd [dict create d [list DS $n_sink] b [list MNB $n_b] p [list MNPB $n_pb] \
-                                         A [list MNS1 $n_sink] B [list MNS2 $n_sink]]]
+set units_sink [pattern dbABBAABBApkkkd [dict create d [list DS $n_sink] b [list MNB $n_b] p [list MNPB $n_pb] \
+                                            k [list MNPBK $n_pb] A [list MNS1 $n_sink] B [list MNS2 $n_sink]]]
 set right_sink [row [expr {$nmos_ring_left + 1.5}] $y_sink bottom $units_sink]
 set y [expr {$y_sink + [tallest $units_sink] + $margin}]
-set y [channel X $y {VSS S1 S2 SB SP ISRC VBP X1 X2} {}]
+set y [channel X $y {VSS S1 S2 SB SP SPK ISRC VBP X1 X2} {}]
 # the input pair's well ring runs between the two halves of the channel
 set pair_ring_bottom [expr {$y + 1.0}]
-set y [channel X [expr {$y + 2.0}] {} {X1 X2 TAIL Y1 GATE VSS VBN RN SR}]
+set y [channel X [expr {$y + 2.0}] {} {X1 X2 TAIL Y1 GATE VSS VBN RN SR KPG RUN RUNB}]
 set y_upper [expr {$y + $margin}]
 
 # input pair D ABBAABBAABBA D in its own well at TAIL
@@ -420,18 +432,28 @@ set units_replica [list MNBC_1 $n_bc MNBR_1 $n_br]
 set right_replica [row [expr {$pair_ring_right + 3.5}] $y_upper bottom $units_replica]
 set units_ncasc [pattern dABBAABBAd [dict create d [list DC $n_casc] A [list MNC1 $n_casc] B [list MNC2 $n_casc]]]
 set right_ncasc [row [expr {$right_replica + $gap}] $y_upper bottom $units_ncasc]
+set right_switch [row [expr {$right_ncasc + $gap}] $y_upper bottom [list MSPK_1 $n_spk MSPD_1 $n_spd]]
 set y_inp [expr {$y_upper + [tallest $units_pair] + $margin}]
 set y_inn [expr {$y_inp + $pitch}]
 set pair_ring_top [expr {$y_inn + 1.0}]
 set nmos_ring_top [expr {$pair_ring_top + 3.0}]
-set nmos_ring_right [expr {max($right_sink, $right_ncasc) + 1.5}]
+set nmos_ring_right [expr {max($right_sink, $right_switch) + 1.5}]
 
 # terminals, tracks and rings
-hook $units_sink X lower [dict create ISRC $gate_sink] VSS
+hook $units_sink X lower [dict create ISRC $gate_sink KPG $gate_sink] VSS
 hook $units_pair X upper [dict create INP $y_inp INN $y_inn] TAIL
 hook [concat $units_replica $units_ncasc] X upper [dict create VBN $y_inp] VSS
+# start-up switches
+foreach {unit text y} [list MSPK_1 D [at X upper KPG] MSPK_1 S [at X lower ISRC] MSPK_1 G $y_inp \
+                           MSPD_1 D [at X upper KPG] MSPD_1 S [at X upper VSS] MSPD_1 G $y_inn] {
+    tap $unit $text $y
+}
 lanes X $nmos_ring_left $nmos_ring_right
-track ISRC $gate_sink $x_port $nmos_ring_right
+track ISRC $gate_sink $x_port [expr {[xof MNPB_1 G] + 0.4}]
+track KPG $gate_sink [expr {[xof MNPBK_1 G] - 0.4}] [expr {[xof MNPBK_3 G] + 0.4}]
+foreach net {RUN RUNB} {
+    track $net [at X upper $net] $x_port $nmos_ring_left
+}
 track INP $y_inp $x_port $right_pair
 track INN $y_inn $x_port $right_pair
 track VBN $y_inp [expr {[xof MNBC_1 G] - 0.4}] $right_ncasc
@@ -461,19 +483,20 @@ set y_vout_high [lindex [pin CC3 C2] 1]
 rect metal5 [expr {$x_vout - 0.5}] $y_vout_low [expr {$x_vout + 0.5}] $y_vout_high
 
 # PMOS STACK: three VIN rings on shared edges, so that no P+ lies beyond 20 um of a well tie (LU.a)
-# ring A: cascodes D ABBA x7 AB D and MPBC (gates down), loads (gates up)
-# ring B: loads (gates down), loads (gates up); ring C: loads and MPBR (gates down), PMOS bias (gates up)
+# ring A: cascodes D ABBA x7 AB D, MPBC, MPBCK and the start-up switches (gates down), loads (gates up)
+# ring B: loads (gates down), loads (gates up); ring C: loads, MPBR and MPBRK (gates down), PMOS bias (gates up)
 set pmos_ring_left $nmos_ring_left
 set x_pmos [expr {$pmos_ring_left + 1.5}]
 set load_up [dict create d [list DL $p_up] A [list MPL1 $p_up] B [list MPL2 $p_up]]
 set load_down [dict create d [list DL $p_down] A [list MPL1 $p_down] B [list MPL2 $p_down]]
 set ring_a [expr {$nmos_ring_top + 4.0}]
 set gate_vbp [expr {$ring_a + 1.0}]
-set units_pcasc [pattern d[string repeat ABBA 7]ABdc [dict create d [list DPC $p_casc] A [list MPC1 $p_casc] \
-                                                      B [list MPC2 $p_casc] c [list MPBC $p_bc]]]
+set units_pcasc [pattern d[string repeat ABBA 7]ABdckkksu [dict create d [list DPC $p_casc] A [list MPC1 $p_casc] \
+                           B [list MPC2 $p_casc] c [list MPBC $p_bc] k [list MPBCK $p_bc] s [list MSCK $p_sck] \
+                           u [list MSCU $p_scu]]]
 set right_pcasc [row $x_pmos [expr {$gate_vbp + $margin}] bottom $units_pcasc]
 set y [channel C1 [expr {$gate_vbp + 2 * $margin + [tallest $units_pcasc]}] \
-           {VIN Y1 GATE VBP RP Z2 Z1} {Z1 Z2 P1 P2 VIN}]
+           {VIN Y1 GATE VBP RP RPK KCG Z2 Z1} {Z1 Z2 P1 P2 VIN}]
 set units_l1 [pattern dABBAABBAABBAABd $load_up]
 set right_l1 [row $x_pmos [expr {$y + $margin}] bottom $units_l1]
 set gate_l1 [expr {$y + 2 * $margin + [tallest $units_l1]}]
@@ -489,9 +512,10 @@ set gate_l3 [expr {$y + 2 * $margin + [tallest $units_l3]}]
 set ring_c [expr {$gate_l3 + 1.0}]
 
 set gate_l4 [expr {$ring_c + 1.0}]
-set units_l4 [concat [pattern dBAABBAABBAABBAd $load_down] [pattern r [dict create r [list MPBR $p_br]]]]
+set units_l4 [concat [pattern dBAABBAABBAABBAd $load_down] \
+                    [pattern rkkk [dict create r [list MPBR $p_br] k [list MPBRK $p_br]]]]
 set right_l4 [row $x_pmos [expr {$gate_l4 + $margin}] bottom $units_l4]
-set y [channel C3 [expr {$gate_l4 + 2 * $margin + [tallest $units_l4]}] {Z1 Z2 RP PR P2 P1 VIN} {VIN ISNK TAIL VBN}]
+set y [channel C3 [expr {$gate_l4 + 2 * $margin + [tallest $units_l4]}] {Z1 Z2 RP PR RPK PRK P2 P1 VIN} {VIN ISNK TAIL VBN}]
 set units_pbias [list MPB_1 $p_b MPT_1 $p_t MPNB_1 $p_nb]
 row $x_pmos [expr {$y + $margin}] bottom $units_pbias
 set gate_pbias [expr {$y + 2 * $margin + [tallest $units_pbias]}]
@@ -499,16 +523,22 @@ set ring_top [expr {$gate_pbias + 1.0}]
 set pmos_ring_right [expr {max($right_pcasc, $right_l1, $right_l4) + 1.5}]
 
 # terminals, tracks and rings
-hook $units_pcasc C1 lower [dict create VBP $gate_vbp] VIN
+hook $units_pcasc C1 lower [dict create VBP $gate_vbp KCG $gate_vbp RUN $gate_vbp RUNB $gate_vbp] VIN
 hook $units_l1 C1 upper [dict create Y1 $gate_l1] VIN
 hook $units_l2 C2 lower [dict create Y1 $gate_l2] VIN
 hook $units_l3 C2 upper [dict create Y1 $gate_l3] VIN
-hook $units_l4 C3 lower [dict create Y1 $gate_l4 VBP $gate_l4] VIN
+hook $units_l4 C3 lower [dict create Y1 $gate_l4 VBP $gate_l4 KCG $gate_l4] VIN
 hook $units_pbias C3 upper [dict create ISNK $gate_pbias] VIN
 foreach name {C1 C2 C3} {
     lanes $name $pmos_ring_left $pmos_ring_right
 }
-track VBP $gate_vbp $pmos_ring_left $pmos_ring_right
+# ring A gate segments
+set x_run [expr {[xof MSCK_1 G] + 1.0}]
+set x_runb [expr {[xof MSCU_1 G] + 1.0}]
+track VBP $gate_vbp $pmos_ring_left [expr {[xof MPBC_1 G] + 0.4}]
+track KCG $gate_vbp [expr {[xof MPBCK_1 G] - 0.4}] [expr {[xof MPBCK_3 G] + 0.4}]
+track RUN $gate_vbp [expr {[xof MSCK_1 G] - 0.4}] [expr {$x_run + 0.4}]
+track RUNB $gate_vbp [expr {[xof MSCU_1 G] - 0.4}] [expr {$x_runb + 0.4}]
 foreach y [list $gate_l1 $gate_l2 $gate_l3] {
     track Y1 $y $pmos_ring_left $pmos_ring_right
 }
@@ -516,6 +546,7 @@ foreach y [list $gate_l1 $gate_l2 $gate_l3] {
 set x_vbp [expr {[xof MPBR_1 G] - 4.0}]
 track Y1 $gate_l4 $pmos_ring_left [expr {$x_vbp - 0.8}]
 track VBP $gate_l4 [expr {$x_vbp - 0.3}] [expr {[xof MPBR_1 G] + 0.3}]
+track KCG $gate_l4 [expr {[xof MPBRK_1 G] - 0.4}] [expr {[xof MPBRK_3 G] + 0.4}]
 track ISNK $gate_pbias $x_port [expr {[xof MPNB_1 G] + 0.4}]
 track GATE [at C1 lower GATE] $x_port $pmos_ring_left
 track VIN [at C3 lower VIN] $x_port $pmos_ring_left
@@ -526,10 +557,10 @@ ringtaps $pmos_ring_left $pmos_ring_right [list [at C1 lower VIN] [at C1 upper V
                                                  [at C3 lower VIN]]
 
 # LOAD RESISTORS right of ring C, upper ends under C3
-# RL1, RL2: 2 bars of 50 um each, ABBA; RLR: 2 bars of 50 um
+# RL1, RL2: 2 bars of 50 um each, ABBA; RLR: 2 bars of 50 um; RLRK: 2 bars of 1.5 x 50 um
 set y_load_head [expr {[at C3 lower Z1] - 1.2}]
 set x [expr {$pmos_ring_right + 3.0}]
-foreach {name cell} [list RL $r_load RLR $r_lr] {
+foreach {name cell} [list RL $r_load RLR $r_lr RLRK $r_lrk] {
     lassign [bounds $cell] x1 y1 x2 y2
     put $name $cell [expr {$x - $x1}] [expr {$y_load_head - [lindex [mark $cell R1_0] 1]}]
     set x [expr {$x + $x2 - $x1 + 2.0}]
@@ -538,20 +569,24 @@ load $top
 chain RL {0 3}
 chain RL {1 2}
 chain RLR {0 1}
+chain RLRK {0 1}
 foreach {bar net} {0 VIN 1 VIN 2 P2 3 P1} {
     tap RL R1_$bar [at C3 lower $net]
 }
 foreach {bar net} {0 VIN 1 PR} {
     tap RLR R1_$bar [at C3 lower $net]
 }
-foreach net {PR P2 P1 VIN} {
+foreach {bar net} {0 VIN 1 PRK} {
+    tap RLRK R1_$bar [at C3 lower $net]
+}
+foreach net {PR PRK P2 P1 VIN} {
     track $net [at C3 lower $net] $pmos_ring_right $x
 }
 
 # TRUNKS
 # resistor ends up over the sinks' left end
 foreach {net x side} [list VSS [expr {$nmos_ring_left + 1.5}] upper S1 12.0 lower S2 13.0 lower SB 14.0 lower \
-                         SP 15.0 lower SR 16.0 upper] {
+                         SP 15.0 lower SR 16.0 upper SPK 17.0 lower] {
     trunk $net $x [at RES lower $net] [at X $side $net]
 }
 trunk ISRC [expr {[xof MNB_1 G] + 1.0}] $gate_sink [at X lower ISRC]
@@ -577,11 +612,19 @@ trunk VBP $x_vbp [at C1 lower VBP] $gate_l4
 # the shortened Y1 track of the top load row joins the one below at the stack's left end
 trunk Y1 [expr {$pmos_ring_left + 6.5}] $gate_l3 $gate_l4
 trunk ISNK [expr {[xof MPB_1 G] + 2.0}] [at C3 upper ISNK] $gate_pbias
+# start-up copy
+trunk KPG [expr {[xof MNPBK_1 G] + 1.0}] $gate_sink [at X upper KPG]
+trunk KCG [expr {[xof MPBCK_1 G] + 1.0}] $gate_vbp $gate_l4
+trunk RPK [expr {$pmos_ring_right - 8.0}] [at C1 lower RPK] [at C3 lower RPK]
+foreach {net x unit y} [list RUN $x_run MSPD_1 $y_inn RUNB $x_runb MSPK_1 $y_inp] {
+    track $net $y [expr {min($x, [xof $unit G]) - 0.4}] [expr {max($x, [xof $unit G]) + 0.4}]
+    trunk $net $x [at X upper $net] $gate_vbp
+}
 
 # PORTS
 set x_label [expr {$x_port + 0.3}]
 foreach {name y} [list VSS [at RES lower VSS] ISRC $gate_sink INP $y_inp INN $y_inn GATE [at C1 lower GATE] \
-                      VIN [at C3 lower VIN] ISNK $gate_pbias] {
+                      VIN [at C3 lower VIN] ISNK $gate_pbias RUN [at X upper RUN] RUNB [at X upper RUNB]] {
     port_label $name metal2 $x_label $y
 }
 port_label VOUT metal5 $x_vout [expr {($y_vout_low + $y_vout_high) / 2.0}]

@@ -31,7 +31,7 @@ Xbias VIN VSS ENH ENBH ISNK ISRC RUN RUNB bias
 Xss VIN VSS VREF SS RUN RUNB softstart
 
 * Error amplifier (Ahuja-compensated folded cascode) and pass device.
-Xea   VIN VSS FBA SS GATEA VOUT ISNK ISRC ea
+Xea   VIN VSS FBA SS GATEA VOUT ISNK ISRC RUN RUNB ea
 Xpass VIN VSS GATE VOUT RUN pass
 Xcout VOUT VSS cout
 
@@ -57,10 +57,10 @@ Cw_ss    SS     VSS 25f
 * ISNK, ISRC: bias placed above ea, ~50 um each
 Cw_isnk  ISNK   VSS 5f
 Cw_isrc  ISRC   VSS 5f
-* RUN: bias to the pass pull-up, ~300 um, and to the soft-start, ~400 um
-Cw_run   RUN    VSS 70f
-* RUNB: bias to the soft-start, ~400 um
-Cw_runb  RUNB   VSS 40f
+* RUN: bias to the pass pull-up, ~300 um, to the soft-start, ~400 um, and to ea, ~50 um
+Cw_run   RUN    VSS 75f
+* RUNB: bias to the soft-start, ~400 um, and to ea, ~50 um
+Cw_runb  RUNB   VSS 45f
 * VREF: pin beside the soft-start, ~50 um
 Cw_vref  VREF   VSS 5f
 * ENH, ENBH: enable level shifter at the pins to the bias, ~300 um each

@@ -43,6 +43,28 @@ def test_overshoot_and_undershoot_signs():
     assert measure.undershoot(t, [1.2, 1.2, 1.05, 1.15, 1.2], 1e-6, 1e-6, 4e-6) == pytest.approx(0.15)
 
 
+def test_deviation_at_takes_the_worst_node_in_either_order():
+    # ISRC 1.10 V at the instant against 1.00 V final (+10 %), VBP 2.40 V against 2.50 V (-4 %).
+    t = [0, 1e-6, 2e-6, 3e-6, 4e-6]
+    isrc = [0.0, 1.10, 1.00, 1.00, 1.00]
+    vbp = [3.3, 2.40, 2.50, 2.50, 2.50]
+    assert measure.deviation_at(t, [isrc, vbp], 1e-6, 2e-6, 4e-6) == pytest.approx(0.10)
+    assert measure.deviation_at(t, [vbp, isrc], 1e-6, 2e-6, 4e-6) == pytest.approx(0.10)
+    # Halfway between 0 and 1.10 V is 45 % below the final 1.00 V, not 55 % or 10 %.
+    assert measure.deviation_at(t, [isrc], 0.5e-6, 2e-6, 4e-6) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("waves, when", [
+    ([], 1e-6),                                   # no node
+    ([[0.0, 0.0, 0.0]], 1e-6),                    # final value 0
+    ([[1.0, 1.0, 1.0]], 5e-6),                    # instant outside the waveform
+    ([[1.0, 1.0]], 1e-6),                         # fewer points than times
+])
+def test_deviation_at_fails_on_bad_input(waves, when):
+    with pytest.raises(MeasureError):
+        measure.deviation_at([0, 1e-6, 2e-6], waves, when, 1e-6, 2e-6)
+
+
 def test_rebound_after_a_step():
     # Down to 1.10 V, back up to 1.23 V, settled at 1.21 V: 20 mV of rebound. The 1.25 V before
     # the least point is no rebound.

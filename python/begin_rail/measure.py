@@ -117,6 +117,20 @@ def undershoot(t, v, before, start, stop):
     return level - min(inside)
 
 
+def deviation_at(t, waves, when, start, stop):
+    """Largest |v(when) / v_final - 1| over the waves, v_final being each wave's average from start
+    to stop: how far the slowest of several nodes still is from its final value at an instant."""
+    if not waves:
+        raise MeasureError("no waveform to compare")
+    worst = 0.0
+    for v in waves:
+        final = average(t, v, start, stop)
+        if final == 0:
+            raise MeasureError("a final value of 0 has no relative deviation")
+        worst = max(worst, abs(value_at(t, v, when) / final - 1.0))
+    return worst
+
+
 def rebound(t, v, start, stop):
     """Rise of v after its least point between start and stop, above its level at stop, in volts.
 
