@@ -102,10 +102,10 @@ signoff: setup netlist layout extracted cosim
 test: pytest rules signoff
 
 # One-off runs at the crossings that the locked corners miss (benches/crossings.toml); the
-# figures are kept in doc/crossings.md. Not part of test: about 10 minutes on 8 cores.
-CROSS_BENCHES := ls_vddc bias_start ea_dc ea_offset pass_ceiling trim_codes startup loadstep psrr loop
+# figures are kept in doc/crossings.md. Not part of test: about 15 minutes on 8 cores.
+CROSS_BENCHES := ls_vddc bias_start ea_dc ea_offset pass_ceiling trim_codes startup startup_light loadstep psrr loop
 crossings: setup netlist layout extracted
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ss_fastrc,ff_slowrc -j 8 \
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ff_hot_low,ss_fastrc,ff_slowrc -j 8 \
 	  --out build/crossings | tee build/crossings.log
 
 # The datasheet's plots, committed: signoff sim runs of startup, loadstep, psrr, loop, noise

@@ -24,9 +24,9 @@ Vina VINA 0 {vdd}
 Vena en_a 0 pwl(0 0 1u 0 1.002u {vddc})
 Rena en_a ENA 2k
 Xlsa VINA VDDC 0 ENA ENHA ENBHA ls
-Xba VINA 0 ENHA ENBHA ISNKA ISRCA RUNA RUNBA bias
+Xba VINA 0 ENHA ENBHA ISNKA ISRCA RUNA RUNBA PREA PREBA bias
 Vma ISRCA ISRCA_ea 0
-Xea_a VINA 0 inpa inpa GATEA_ VOUTA ISNKA ISRCA_ea RUNA RUNBA ea
+Xea_a VINA 0 inpa inpa GATEA_ VOUTA ISNKA ISRCA_ea PREA PREBA ea
 Vinpa inpa 0 0.6
 Vouta VOUTA 0 1.2
 Xpa VINA 0 GATEA_ VOUTA RUNA pass
@@ -34,9 +34,9 @@ Xpa VINA 0 GATEA_ VOUTA RUNA pass
 Vinb VINB 0 pwl(0 0 100u {vdd})
 Renb VDDC ENB 2k
 Xlsb VINB VDDC 0 ENB ENHB ENBHB ls
-Xbb VINB 0 ENHB ENBHB ISNKB ISRCB RUNB_ RUNBB bias
+Xbb VINB 0 ENHB ENBHB ISNKB ISRCB RUNB_ RUNBB PREB_ PREBB bias
 Vmb ISRCB ISRCB_ea 0
-Xea_b VINB 0 inpb inpb GATEB_ VOUTB ISNKB ISRCB_ea RUNB_ RUNBB ea
+Xea_b VINB 0 inpb inpb GATEB_ VOUTB ISNKB ISRCB_ea PREB_ PREBB ea
 Vinpb inpb 0 0.6
 Voutb VOUTB 0 1.2
 Xpb VINB 0 GATEB_ VOUTB RUNB_ pass

@@ -13,8 +13,8 @@ Vin VIN 0 {vdd}
 Vvddc VDDC 0 {vddc}
 Ren VDDC EN 2k
 Xls VIN VDDC 0 EN ENH ENBH ls
-Xb VIN 0 ENH ENBH ISNK ISRC RUN RUNB bias
-Xea VIN 0 INP INN GATE VOUT ISNK ISRC RUN RUNB ea
+Xb VIN 0 ENH ENBH ISNK ISRC RUN RUNB PRE PREB bias
+Xea VIN 0 INP INN GATE VOUT ISNK ISRC PRE PREB ea
 Xp VIN 0 GATE VOUT RUN pass
 Vout VOUT 0 1.2
 Vinn INN 0 0.6

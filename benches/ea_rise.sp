@@ -10,8 +10,8 @@
 .option rshunt=1e12
 .param gate_lo={vdd-1.25} gate_mid={vdd-1} gate_hi={vdd-0.75}
 Vin VIN 0 {vdd}
-Xb VIN 0 VIN 0 ISNK ISRC RUN RUNB bias
-Xea VIN 0 INP INN GATE VOUT ISNK ISRC RUN RUNB ea
+Xb VIN 0 VIN 0 ISNK ISRC RUN RUNB PRE PREB bias
+Xea VIN 0 INP INN GATE VOUT ISNK ISRC PRE PREB ea
 Cgate GATE VIN 0.3p
 Vout VOUT 0 1.2
 Vinn inn_s 0 0.6

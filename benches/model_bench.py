@@ -52,11 +52,11 @@ FIXTURE = """* model bench: ea with its bias, pass and soft-start (written by be
 Ben en_s 0 V=v(VDDC)
 Ren en_s EN 2k
 Xls_en VIN VDDC 0 EN ENH ENBH ls
-Xbias VIN 0 ENH ENBH ISNK ISRC RUN RUNB bias
+Xbias VIN 0 ENH ENBH ISNK ISRC RUN RUNB PRE PREB bias
 Vref vref_s 0 dc 0.6 ac 1
 Rref vref_s VREF 10k noisy=0
 Xss VIN 0 VREF SS RUN RUNB softstart
-Xea VIN 0 INP SS GATE VOUT ISNK ISRC RUN RUNB ea
+Xea VIN 0 INP SS GATE VOUT ISNK ISRC PRE PREB ea
 Xpass VIN 0 GATE VOUT RUN pass
 Xcout VOUT 0 cout
 Vbeta BETA 0 0.5

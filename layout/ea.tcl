@@ -343,8 +343,8 @@ set devices [dict create \
     MPC1 {Y1 VBP Z1} MPC2 {GATE VBP Z2} MPBC {VBP VBP RP} \
     MPL1 {Z1 Y1 P1} MPL2 {Z2 Y1 P2} MPBR {RP VBP PR} \
     MPB {ISNK ISNK VIN} MPT {TAIL ISNK VIN} MPNB {VBN ISNK VIN} \
-    MNPBK {VBP KPG SPK} MSPK {KPG RUNB ISRC} MSPD {KPG RUN VSS} \
-    MPBRK {RPK KCG PRK} MPBCK {VBP KCG RPK} MSCK {KCG RUN VBP} MSCU {KCG RUNB VIN}]
+    MNPBK {VBP KPG SPK} MSPK {KPG PRE ISRC} MSPD {KPG PREB VSS} \
+    MPBRK {RPK VBP PRK} MPBCK {VBP KCG RPK} MSCK {KCG PREB VBP} MSCU {KCG PRE VIN}]
 
 # UNIT CELLS
 set p_up    [unit sg13_hv_pmos 10 5 top]
@@ -420,7 +420,7 @@ set y [expr {$y_sink + [tallest $units_sink] + $margin}]
 set y [channel X $y {VSS S1 S2 SB SP SPK ISRC VBP X1 X2} {}]
 # the input pair's well ring runs between the two halves of the channel
 set pair_ring_bottom [expr {$y + 1.0}]
-set y [channel X [expr {$y + 2.0}] {} {X1 X2 TAIL Y1 GATE VSS VBN RN SR KPG RUN RUNB}]
+set y [channel X [expr {$y + 2.0}] {} {X1 X2 TAIL Y1 GATE VSS VBN RN SR KPG PREB PRE}]
 set y_upper [expr {$y + $margin}]
 
 # input pair D ABBAABBAABBA D in its own well at TAIL
@@ -451,7 +451,7 @@ foreach {unit text y} [list MSPK_1 D [at X upper KPG] MSPK_1 S [at X lower ISRC]
 lanes X $nmos_ring_left $nmos_ring_right
 track ISRC $gate_sink $x_port [expr {[xof MNPB_1 G] + 0.4}]
 track KPG $gate_sink [expr {[xof MNPBK_1 G] - 0.4}] [expr {[xof MNPBK_3 G] + 0.4}]
-foreach net {RUN RUNB} {
+foreach net {PREB PRE} {
     track $net [at X upper $net] $x_port $nmos_ring_left
 }
 track INP $y_inp $x_port $right_pair
@@ -523,30 +523,29 @@ set ring_top [expr {$gate_pbias + 1.0}]
 set pmos_ring_right [expr {max($right_pcasc, $right_l1, $right_l4) + 1.5}]
 
 # terminals, tracks and rings
-hook $units_pcasc C1 lower [dict create VBP $gate_vbp KCG $gate_vbp RUN $gate_vbp RUNB $gate_vbp] VIN
+hook $units_pcasc C1 lower [dict create VBP $gate_vbp KCG $gate_vbp PREB $gate_vbp PRE $gate_vbp] VIN
 hook $units_l1 C1 upper [dict create Y1 $gate_l1] VIN
 hook $units_l2 C2 lower [dict create Y1 $gate_l2] VIN
 hook $units_l3 C2 upper [dict create Y1 $gate_l3] VIN
-hook $units_l4 C3 lower [dict create Y1 $gate_l4 VBP $gate_l4 KCG $gate_l4] VIN
+hook $units_l4 C3 lower [dict create Y1 $gate_l4 VBP $gate_l4] VIN
 hook $units_pbias C3 upper [dict create ISNK $gate_pbias] VIN
 foreach name {C1 C2 C3} {
     lanes $name $pmos_ring_left $pmos_ring_right
 }
 # ring A gate segments
-set x_run [expr {[xof MSCK_1 G] + 1.0}]
-set x_runb [expr {[xof MSCU_1 G] + 1.0}]
+set x_preb [expr {[xof MSCK_1 G] + 1.0}]
+set x_pre [expr {[xof MSCU_1 G] + 1.0}]
 track VBP $gate_vbp $pmos_ring_left [expr {[xof MPBC_1 G] + 0.4}]
 track KCG $gate_vbp [expr {[xof MPBCK_1 G] - 0.4}] [expr {[xof MPBCK_3 G] + 0.4}]
-track RUN $gate_vbp [expr {[xof MSCK_1 G] - 0.4}] [expr {$x_run + 0.4}]
-track RUNB $gate_vbp [expr {[xof MSCU_1 G] - 0.4}] [expr {$x_runb + 0.4}]
+track PREB $gate_vbp [expr {[xof MSCK_1 G] - 0.4}] [expr {$x_preb + 0.4}]
+track PRE $gate_vbp [expr {[xof MSCU_1 G] - 0.4}] [expr {$x_pre + 0.4}]
 foreach y [list $gate_l1 $gate_l2 $gate_l3] {
     track Y1 $y $pmos_ring_left $pmos_ring_right
 }
 # MPBR's gate is VBP: the last Y1 track stops over the end dummy, where a VBP trunk comes up
 set x_vbp [expr {[xof MPBR_1 G] - 4.0}]
 track Y1 $gate_l4 $pmos_ring_left [expr {$x_vbp - 0.8}]
-track VBP $gate_l4 [expr {$x_vbp - 0.3}] [expr {[xof MPBR_1 G] + 0.3}]
-track KCG $gate_l4 [expr {[xof MPBRK_1 G] - 0.4}] [expr {[xof MPBRK_3 G] + 0.4}]
+track VBP $gate_l4 [expr {$x_vbp - 0.3}] [expr {[xof MPBRK_3 G] + 0.4}]
 track ISNK $gate_pbias $x_port [expr {[xof MPNB_1 G] + 0.4}]
 track GATE [at C1 lower GATE] $x_port $pmos_ring_left
 track VIN [at C3 lower VIN] $x_port $pmos_ring_left
@@ -614,9 +613,9 @@ trunk Y1 [expr {$pmos_ring_left + 6.5}] $gate_l3 $gate_l4
 trunk ISNK [expr {[xof MPB_1 G] + 2.0}] [at C3 upper ISNK] $gate_pbias
 # start-up copy
 trunk KPG [expr {[xof MNPBK_1 G] + 1.0}] $gate_sink [at X upper KPG]
-trunk KCG [expr {[xof MPBCK_1 G] + 1.0}] $gate_vbp $gate_l4
+trunk KCG [expr {[xof MPBCK_1 G] + 1.0}] $gate_vbp [at C1 lower KCG]
 trunk RPK [expr {$pmos_ring_right - 8.0}] [at C1 lower RPK] [at C3 lower RPK]
-foreach {net x unit y} [list RUN $x_run MSPD_1 $y_inn RUNB $x_runb MSPK_1 $y_inp] {
+foreach {net x unit y} [list PREB $x_preb MSPD_1 $y_inn PRE $x_pre MSPK_1 $y_inp] {
     track $net $y [expr {min($x, [xof $unit G]) - 0.4}] [expr {max($x, [xof $unit G]) + 0.4}]
     trunk $net $x [at X upper $net] $gate_vbp
 }
@@ -624,7 +623,7 @@ foreach {net x unit y} [list RUN $x_run MSPD_1 $y_inn RUNB $x_runb MSPK_1 $y_inp
 # PORTS
 set x_label [expr {$x_port + 0.3}]
 foreach {name y} [list VSS [at RES lower VSS] ISRC $gate_sink INP $y_inp INN $y_inn GATE [at C1 lower GATE] \
-                      VIN [at C3 lower VIN] ISNK $gate_pbias RUN [at X upper RUN] RUNB [at X upper RUNB]] {
+                      VIN [at C3 lower VIN] ISNK $gate_pbias PREB [at X upper PREB] PRE [at X upper PRE]] {
     port_label $name metal2 $x_label $y
 }
 port_label VOUT metal5 $x_vout [expr {($y_vout_low + $y_vout_high) / 2.0}]

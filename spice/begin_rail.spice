@@ -25,13 +25,13 @@ Xls_t1 VIN VDDC VSS TRIM1 D1 DB1 ls
 Xls_t0 VIN VDDC VSS TRIM0 D0 DB0 ls
 
 * Bias currents and the RUN gate of the start-up sequence (design review R5).
-Xbias VIN VSS ENH ENBH ISNK ISRC RUN RUNB bias
+Xbias VIN VSS ENH ENBH ISNK ISRC RUN RUNB PRE PREB bias
 
 * Reference path: VREF through the soft-start RC, counted from RUN.
 Xss VIN VSS VREF SS RUN RUNB softstart
 
 * Error amplifier (Ahuja-compensated folded cascode) and pass device.
-Xea   VIN VSS FBA SS GATEA VOUT ISNK ISRC RUN RUNB ea
+Xea   VIN VSS FBA SS GATEA VOUT ISNK ISRC PRE PREB ea
 Xpass VIN VSS GATE VOUT RUN pass
 Xcout VOUT VSS cout
 
@@ -57,10 +57,13 @@ Cw_ss    SS     VSS 25f
 * ISNK, ISRC: bias placed above ea, ~50 um each
 Cw_isnk  ISNK   VSS 5f
 Cw_isrc  ISRC   VSS 5f
-* RUN: bias to the pass pull-up, ~300 um, to the soft-start, ~400 um, and to ea, ~50 um
-Cw_run   RUN    VSS 75f
-* RUNB: bias to the soft-start, ~400 um, and to ea, ~50 um
-Cw_runb  RUNB   VSS 45f
+* RUN: bias to the pass pull-up, ~300 um, and to the soft-start, ~400 um
+Cw_run   RUN    VSS 70f
+* RUNB: bias to the soft-start, ~400 um
+Cw_runb  RUNB   VSS 40f
+* PRE, PREB: bias to ea, ~50 um each
+Cw_pre   PRE    VSS 5f
+Cw_preb  PREB   VSS 5f
 * VREF: pin beside the soft-start, ~50 um
 Cw_vref  VREF   VSS 5f
 * ENH, ENBH: enable level shifter at the pins to the bias, ~300 um each

@@ -113,31 +113,31 @@ C {lab_pin.sym} 20 780 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 20 750 0 0 {name=l70 lab=VSS}
 T {MCD: power-down: C low, so RUN low and RUNB high} 40 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 750 0 0 {name=MP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 780 0 0 {name=l71 lab=RB0}
+C {lab_pin.sym} 420 780 0 0 {name=l71 lab=PRE}
 C {lab_pin.sym} 380 750 0 0 {name=l72 lab=C}
 C {lab_pin.sym} 420 720 0 0 {name=l73 lab=VIN}
 C {lab_pin.sym} 420 750 0 0 {name=l74 lab=VIN}
-T {MP5: NAND C,V -> RB0: RB0 high while the current is not up} 440 690 0 0 0.15 0.15 {}
+T {MP5: NAND C,V -> PRE: PRE high while the current is not up} 440 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 750 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 720 0 0 {name=l75 lab=RB0}
+C {lab_pin.sym} 820 720 0 0 {name=l75 lab=PRE}
 C {lab_pin.sym} 780 750 0 0 {name=l76 lab=C}
 C {lab_pin.sym} 820 780 0 0 {name=l77 lab=N5}
 C {lab_pin.sym} 820 750 0 0 {name=l78 lab=VSS}
-T {MN5: NAND C,V -> RB0, in series with MNV; C swings rail to rail, so the series pair needs no extra width} 840 690 0 0 0.15 0.15 {}
+T {MN5: NAND C,V -> PRE, in series with MNV; C swings rail to rail, so the series pair needs no extra width} 840 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MP6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 780 0 0 {name=l79 lab=RUN}
 C {lab_pin.sym} 1180 750 0 0 {name=l80 lab=RUNB}
 C {lab_pin.sym} 1220 720 0 0 {name=l81 lab=VIN}
 C {lab_pin.sym} 1220 750 0 0 {name=l82 lab=VIN}
-T {MP6: inverter RUNB -> RUN; drives the pass pull-up gate, the softstart switch and MSH} 1240 690 0 0 0.15 0.15 {}
+T {MP6: inverter RUNB -> RUN; drives the pass pull-up gate and the softstart switch} 1240 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 750 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 720 0 0 {name=l83 lab=RUN}
 C {lab_pin.sym} 1580 750 0 0 {name=l84 lab=RUNB}
 C {lab_pin.sym} 1620 780 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1620 750 0 0 {name=l86 lab=VSS}
 T {MN6: inverter RUNB -> RUN} 1640 690 0 0 0.15 0.15 {}
-T {bias: hv beta multiplier, 0.5 uA a branch on rppd R1; ISNK and ISRC 1 uA each; all off, ISNK at VIN and ISRC at VSS while ENH is low. While RUN is low, MP3K and MNBK quadruple the ISRC line's current at its own level.} -400 -300 0 0 0.25 0.25 {}
-T {RUN = C and V, delayed by CD until ISRC and ea's VBN and VBP have settled. C: PMOS copy (0.75 I) against a half-scale replica of MN2+R1; C rises once I passes about half its final value.} -400 -340 0 0 0.25 0.25 {}
+T {bias: hv beta multiplier, 0.5 uA a branch on rppd R1; ISNK and ISRC 1 uA each; all off, ISNK at VIN and ISRC at VSS while ENH is low. While PRE is high (C or V low), MP3K and MNBK add three times the ISRC line's current at about its own level, and ea presets VBP the same way.} -400 -300 0 0 0.25 0.25 {}
+T {PRE = not (C and V) ends the preset; RUN follows after CD, while the bias lines settle. C: PMOS copy (0.75 I) against a half-scale replica of MN2+R1; C rises once I passes about half its final value.} -400 -340 0 0 0.25 0.25 {}
 T {V: supply lockout. V rises once VIN > Vsg(MU1) + I*RU (the stack current overtakes MNR, both set by the bias), about 1.5 V at ss_cold, 1.7 V tt, 2.16 V ff_hot (schematic);} -400 -380 0 0 0.25 0.25 {}
 T {It rises with temperature, where the pass leaks most: at ff_hot, RUN let go at 1.5 V still let VOUT reach 1.209 V, at 1.7 V 1.203 V (design review R5).} -400 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=VIN}
@@ -148,18 +148,20 @@ C {iopin.sym} -300 -20 0 0 {name=p5 lab=ISNK}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=ISRC}
 C {iopin.sym} -300 20 0 0 {name=p7 lab=RUN}
 C {iopin.sym} -300 40 0 0 {name=p8 lab=RUNB}
+C {iopin.sym} -300 60 0 0 {name=p9 lab=PRE}
+C {iopin.sym} -300 80 0 0 {name=p10 lab=PREB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MPV l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1030 0 0 {name=l87 lab=RB0}
+C {lab_pin.sym} 1220 1030 0 0 {name=l87 lab=PRE}
 C {lab_pin.sym} 1180 1000 0 0 {name=l88 lab=V}
 C {lab_pin.sym} 1220 970 0 0 {name=l89 lab=VIN}
 C {lab_pin.sym} 1220 1000 0 0 {name=l90 lab=VIN}
-T {MPV: NAND C,V -> RB0: RB0 high while the supply is low; as MP5} 1240 940 0 0 0.15 0.15 {}
+T {MPV: NAND C,V -> PRE: PRE high while the supply is low; as MP5} 1240 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=MNV l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l91 lab=N5}
 C {lab_pin.sym} 1580 1000 0 0 {name=l92 lab=V}
 C {lab_pin.sym} 1620 1030 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 1620 1000 0 0 {name=l94 lab=VSS}
-T {MNV: NAND C,V -> RB0, in series with MN5; as MN5} 1640 940 0 0 0.15 0.15 {}
+T {MNV: NAND C,V -> PRE, in series with MN5; as MN5} 1640 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1000 0 0 {name=MU1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1030 0 0 {name=l95 lab=UB}
 C {lab_pin.sym} 1980 1000 0 0 {name=l96 lab=UB}
@@ -193,13 +195,13 @@ C {lab_pin.sym} 1620 1220 0 0 {name=l113 lab=V}
 C {lab_pin.sym} 1580 1250 0 0 {name=l114 lab=NG}
 C {lab_pin.sym} 1620 1280 0 0 {name=l115 lab=VH}
 C {lab_pin.sym} 1620 1250 0 0 {name=l116 lab=VSS}
-T {MNH: hysteresis, 1/8 of MNR while RUN is low: about 0.1 V between rising and falling trip} 1640 1190 0 0 0.15 0.15 {}
+T {MNH: hysteresis, 1/8 of MNR while PRE is high: about 0.1 V between rising and falling trip} 1640 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1250 0 0 {name=MSH l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1220 0 0 {name=l117 lab=VH}
-C {lab_pin.sym} 1980 1250 0 0 {name=l118 lab=RUNB}
+C {lab_pin.sym} 1980 1250 0 0 {name=l118 lab=PRE}
 C {lab_pin.sym} 2020 1280 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2020 1250 0 0 {name=l120 lab=VSS}
-T {MSH: switches MNH in while RUNB is high (RUN low)} 2040 1190 0 0 0.15 0.15 {}
+T {MSH: switches MNH in while PRE is high (C or V low). On RUNB, the hysteresis loop ran through the slow D node and the operating point stopped converging} 2040 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MVD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l121 lab=V}
 C {lab_pin.sym} -20 1500 0 0 {name=l122 lab=ENBH}
@@ -226,21 +228,9 @@ C {lab_pin.sym} 820 1720 0 0 {name=l133 lab=VIN}
 C {lab_pin.sym} 780 1750 0 0 {name=l134 lab=KG}
 C {lab_pin.sym} 820 1780 0 0 {name=l135 lab=ISRC}
 C {lab_pin.sym} 820 1750 0 0 {name=l136 lab=VIN}
-T {MP3K 13.5/4: 3 x MP3 into ISRC while RUN is low; same L as MP3, so the preset level matches} 860 1730 0 0 0.2 0.2 {}
+T {MP3K 13.5/4: 6.75 x MPKD into ISRC while PRE is high, about 3 x MP3} 860 1730 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1750 0 0 {name=MGK1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1720 0 0 {name=l137 lab=PG}
-C {lab_pin.sym} 1180 1750 0 0 {name=l138 lab=RUN}
-C {lab_pin.sym} 1220 1780 0 0 {name=l139 lab=KG}
-C {lab_pin.sym} 1220 1750 0 0 {name=l140 lab=VIN}
-T {MGK1: MP3K's gate on PG while RUN is low} 1260 1730 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1750 0 0 {name=MGK2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1720 0 0 {name=l141 lab=VIN}
-C {lab_pin.sym} 1580 1750 0 0 {name=l142 lab=RUNB}
-C {lab_pin.sym} 1620 1780 0 0 {name=l143 lab=KG}
-C {lab_pin.sym} 1620 1750 0 0 {name=l144 lab=VIN}
-T {MGK2: MP3K off once RUNB is low; weak, so it cannot pull PG up while RUN still rises} 1660 1730 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1750 0 0 {name=MNBK l=11u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1720 0 0 {name=l145 lab=ISRC}
@@ -251,17 +241,17 @@ T {MNBK 24/11: 3 x ea's MNB over RBK, the diode that holds ISRC at its own level
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MNKS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l149 lab=KBG}
-C {lab_pin.sym} -20 2000 0 0 {name=l150 lab=RUNB}
+C {lab_pin.sym} -20 2000 0 0 {name=l150 lab=PRE}
 C {lab_pin.sym} 20 2030 0 0 {name=l151 lab=ISRC}
 C {lab_pin.sym} 20 2000 0 0 {name=l152 lab=VSS}
-T {MNKS: MNBK's gate on ISRC while RUNB is high. The gates of MP3K and MNBK are switched, not their drains: a drain switch let MNBK's channel charge pull ISRC 0.15 V down at the RUN edge} 60 1980 0 0 0.2 0.2 {}
+T {MNKS: MNBK's gate on ISRC while PRE is high. MNBK's gate is switched, not its drain: a drain switch let its channel charge pull ISRC 0.15 V down when it opened} 60 1980 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MNKD l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 0 {name=l153 lab=KBG}
-C {lab_pin.sym} 380 2000 0 0 {name=l154 lab=RUN}
+C {lab_pin.sym} 380 2000 0 0 {name=l154 lab=PREB}
 C {lab_pin.sym} 420 2030 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 420 2000 0 0 {name=l156 lab=VSS}
-T {MNKD: MNBK off once RUN is high; weak, so it cannot pull ISRC down while RUNB still falls} 460 1980 0 0 0.2 0.2 {}
+T {MNKD: MNBK off once PREB is high; weak, so it cannot pull ISRC down while PRE still falls} 460 1980 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=RBK w=0.5u l=116.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1970 0 0 {name=l157 lab=SK}
@@ -270,10 +260,10 @@ T {RBK 0.5 x 116.7 um rppd: a third of ea's RB} 860 1980 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2000 0 0 {name=MDR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 0 {name=l159 lab=D}
-C {lab_pin.sym} 1180 2000 0 0 {name=l160 lab=RB0}
+C {lab_pin.sym} 1180 2000 0 0 {name=l160 lab=PRE}
 C {lab_pin.sym} 1220 2030 0 0 {name=l161 lab=VSS}
 C {lab_pin.sym} 1220 2000 0 0 {name=l162 lab=VSS}
-T {MDR: D at VSS while RB0 is high (C or V low)} 1260 1980 0 0 0.2 0.2 {}
+T {MDR: D at VSS while PRE is high (C or V low)} 1260 1980 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2000 0 0 {name=MDP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 0 {name=l163 lab=VIN}
@@ -285,7 +275,7 @@ T {MDP: 0.25 x the branch current into CD} 1660 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 2000 0 0 {name=CD model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1970 0 0 {name=l167 lab=D}
 C {lab_pin.sym} 2000 2030 0 0 {name=l168 lab=VSS}
-T {CD 84 fF: RUN follows C and V by 0.5 us (ff) to 1.0 us (ss_cold), once ISRC, VBN and VBP are within about 5 % of their final values} 2060 1980 0 0 0.2 0.2 {}
+T {CD 84 fF: RUN follows PRE by 0.5 us (ff) to 1.0 us (ss_cold), while ISRC, VBN and VBP settle from their preset} 2060 1980 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MP7 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2220 0 0 {name=l169 lab=VIN}
@@ -300,3 +290,45 @@ C {lab_pin.sym} 380 2250 0 0 {name=l174 lab=D}
 C {lab_pin.sym} 420 2280 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 420 2250 0 0 {name=l176 lab=VSS}
 T {MN7: inverter D -> RUNB} 460 2230 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1750 0 0 {name=MPKD l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1720 0 0 {name=l200 lab=VIN}
+C {lab_pin.sym} 1180 1750 0 0 {name=l201 lab=KG}
+C {lab_pin.sym} 1220 1780 0 0 {name=l202 lab=KG}
+C {lab_pin.sym} 1220 1750 0 0 {name=l203 lab=VIN}
+T {MPKD: diode of MP3K, as MP2} 1260 1730 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1750 0 0 {name=MNKN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1720 0 0 {name=l204 lab=KN}
+C {lab_pin.sym} 1580 1750 0 0 {name=l205 lab=NG}
+C {lab_pin.sym} 1620 1780 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 1620 1750 0 0 {name=l207 lab=VSS}
+T {MNKN: MN1's current into MPKD while PRE is high. MP3K's gate is not switched onto PG: a switch to PG with a pull-up beside it stopped the operating point from converging} 1660 1730 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1750 0 0 {name=MNKW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1720 0 0 {name=l208 lab=KG}
+C {lab_pin.sym} 2380 1750 0 0 {name=l209 lab=PRE}
+C {lab_pin.sym} 2420 1780 0 0 {name=l210 lab=KN}
+C {lab_pin.sym} 2420 1750 0 0 {name=l211 lab=VSS}
+T {MNKW: MNKN's switch, on while PRE is high} 2460 1730 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2250 0 0 {name=MPI l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2220 0 0 {name=l212 lab=VIN}
+C {lab_pin.sym} 780 2250 0 0 {name=l213 lab=PRE}
+C {lab_pin.sym} 820 2280 0 0 {name=l214 lab=PREB}
+C {lab_pin.sym} 820 2250 0 0 {name=l215 lab=VIN}
+T {MPI, MNI: inverter PRE -> PREB} 860 2230 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2250 0 0 {name=MNI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2220 0 0 {name=l216 lab=PREB}
+C {lab_pin.sym} 1180 2250 0 0 {name=l217 lab=PRE}
+C {lab_pin.sym} 1220 2280 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 1220 2250 0 0 {name=l219 lab=VSS}
+T {MNI: inverter PRE -> PREB} 1260 2230 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2250 0 0 {name=MPKU l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2220 0 0 {name=l230 lab=VIN}
+C {lab_pin.sym} 1580 2250 0 0 {name=l231 lab=PRE}
+C {lab_pin.sym} 1620 2280 0 0 {name=l232 lab=KG}
+C {lab_pin.sym} 1620 2250 0 0 {name=l233 lab=VIN}
+T {MPKU: KG at VIN while PRE is low, so MP3K's gate is not left on a diode without current} 1660 2230 0 0 0.2 0.2 {}

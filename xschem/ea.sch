@@ -11,7 +11,7 @@ Every current is a fixed copy of the bias cell's ISNK (tail, VBN replica) or ISR
 The light-load bound (p2 ~ gm_pass*CC/(C_gate*C_L) above twice the crossover) and the inner-loop bound at 5 mA
 (gm_pass*CC^2/(C_L*C_gate*gm_c) <= 0.7) fix gm_c/gm1; the 19 uA minimum load in pass lifts gm_pass at light load, so gm_c
 needs 9 uA a branch. Sinks and loads carry rppd degeneration, wide and long, so their referred mismatch stays near the pair's.
-While RUN is low, MNPBK and a 3 x copy of the VBP replica stack preset VBP at its own level, four times faster than MNPB alone.} -400 -900 0 0 0.3 0.3 {}
+While PRE is high, MNPBK and a 3 x copy of the VBP replica stack preset VBP at its own level with four times MNPB's current.} -400 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=INP}
@@ -20,8 +20,8 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=GATE}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=VOUT}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=ISNK}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=ISRC}
-C {iopin.sym} -400 -160 0 0 {name=p9 lab=RUN}
-C {iopin.sym} -400 -130 0 0 {name=p10 lab=RUNB}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=PRE}
+C {iopin.sym} -400 -130 0 0 {name=p10 lab=PREB}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
@@ -214,28 +214,28 @@ C {lab_pin.sym} 4220 -30 0 0 {name=l99 lab=VBP}
 C {lab_pin.sym} 4180 0 0 0 {name=l100 lab=KPG}
 C {lab_pin.sym} 4220 30 0 0 {name=l101 lab=SPK}
 C {lab_pin.sym} 4220 0 0 0 {name=l102 lab=VSS}
-T {MNPBK 24/11: 3 x MNPB over RPBK while RUNB is high; its gate is switched, so no drain switch pulls channel charge out of VBP at the RUN edge} 4260 -20 0 0 0.2 0.2 {}
+T {MNPBK 24/11: 3 x MNPB over RPBK while PRE is high; its gate is switched, so no drain switch pulls channel charge out of VBP} 4260 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 200 0 0 {name=MSPK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 0 {name=l103 lab=KPG}
-C {lab_pin.sym} 4180 200 0 0 {name=l104 lab=RUNB}
+C {lab_pin.sym} 4180 200 0 0 {name=l104 lab=PRE}
 C {lab_pin.sym} 4220 230 0 0 {name=l105 lab=ISRC}
 C {lab_pin.sym} 4220 200 0 0 {name=l106 lab=VSS}
-T {MSPK: MNPBK's gate on ISRC while RUNB is high} 4260 180 0 0 0.2 0.2 {}
+T {MSPK: MNPBK's gate on ISRC while PRE is high} 4260 180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 400 0 0 {name=MSPD l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 370 0 0 {name=l107 lab=KPG}
-C {lab_pin.sym} 4180 400 0 0 {name=l108 lab=RUN}
+C {lab_pin.sym} 4180 400 0 0 {name=l108 lab=PREB}
 C {lab_pin.sym} 4220 430 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 4220 400 0 0 {name=l110 lab=VSS}
-T {MSPD: MNPBK off once RUN is high; weak, so it cannot pull ISRC down while RUNB still falls} 4260 380 0 0 0.2 0.2 {}
+T {MSPD: MNPBK off once PREB is high; weak, so it cannot pull ISRC down while PRE still falls} 4260 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 600 0 0 {name=MPBRK l=3u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 570 0 0 {name=l111 lab=PRK}
-C {lab_pin.sym} 4180 600 0 0 {name=l112 lab=KCG}
+C {lab_pin.sym} 4180 600 0 0 {name=l112 lab=VBP}
 C {lab_pin.sym} 4220 630 0 0 {name=l113 lab=RPK}
 C {lab_pin.sym} 4220 600 0 0 {name=l114 lab=VIN}
-T {MPBRK 12/3: 3 x MPBR} 4260 580 0 0 0.2 0.2 {}
+T {MPBRK 12/3: 3 x MPBR; its gate stays on VBP, so that RPK is never left floating between two off devices} 4260 580 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 800 0 0 {name=MPBCK l=1.5u w=13.8u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 770 0 0 {name=l115 lab=RPK}
@@ -246,17 +246,17 @@ T {MPBCK 13.8/1.5: 3 x MPBC; with MPBRK and RLRK the stack carries MNPBK's curre
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1000 0 0 {name=MSCK l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 970 0 0 {name=l119 lab=VBP}
-C {lab_pin.sym} 4180 1000 0 0 {name=l120 lab=RUN}
+C {lab_pin.sym} 4180 1000 0 0 {name=l120 lab=PREB}
 C {lab_pin.sym} 4220 1030 0 0 {name=l121 lab=KCG}
 C {lab_pin.sym} 4220 1000 0 0 {name=l122 lab=VIN}
-T {MSCK: the copy's gates on VBP while RUN is low} 4260 980 0 0 0.2 0.2 {}
+T {MSCK: MPBCK's gate on VBP while PREB is low} 4260 980 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1200 0 0 {name=MSCU l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1170 0 0 {name=l123 lab=VIN}
-C {lab_pin.sym} 4180 1200 0 0 {name=l124 lab=RUNB}
+C {lab_pin.sym} 4180 1200 0 0 {name=l124 lab=PRE}
 C {lab_pin.sym} 4220 1230 0 0 {name=l125 lab=KCG}
 C {lab_pin.sym} 4220 1200 0 0 {name=l126 lab=VIN}
-T {MSCU: the copy off once RUNB is low; weak, so it cannot pull VBP up while RUN still rises} 4260 1180 0 0 0.2 0.2 {}
+T {MSCU: MPBCK off once PRE is low; weak, so it cannot pull VBP up while PREB still rises} 4260 1180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 4900 0 0 0 {name=RPBK w=0.5u l=116.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4900 -30 0 0 {name=l127 lab=SPK}
