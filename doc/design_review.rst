@@ -3,13 +3,17 @@ Design review table
 
 Each fault found in the design review of the plan (R1 to R11), in its second reading of the
 plan (S1, S2), in the review of the first cut (V1 to V7), in the review of the built macro
-(W1 to W7), in the review of the plan's changes after it (P1 to P5) and in the review of the
-bias plan for the reworked ``ea`` (Q1 to Q9), with its failing case, its severity, the fix or
+(W1 to W7), in the review of the plan's changes after it (P1 to P5), in the review of the
+bias plan for the reworked ``ea`` (Q1 to Q9), the start-up fault of the review of the
+fixed-bias macro (X1) and the review of the start-up sequencing that mends it (Z1 to Z3), with
+its failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Rows are in
 ``signoff/begin_rail.toml`` (own rows) and the locked ``signoff/begin_rail.limits.toml``;
 benches are in ``benches/``. Every figure is a schematic simulation (transistors with
 junction areas and estimated wire loads) unless it says otherwise, from ``signoff run
 signoff/begin_rail.toml`` in the ``.ci/run`` named in the README, or from the run it names.
+The other faults of the fixed-bias review and of the review of the dynamics plan (X2 to X5,
+Y1 to Y5) are not built and stand in ``signoff/pending``.
 
 Severity: *high* breaks a binding row or the function; *medium* eats a budget or a margin
 that a row relies on; *low* is a documentation or method fault.
@@ -314,3 +318,32 @@ that a row relies on; *low* is a documentation or method fault.
      - low
      - As W6 and W7; every figure of this table is from the project's benches.
      - The decks and ``spice/begin_rail.spice``.
+   * - X1
+     - Start-up overshoot at light load
+     - ff, 2.7 V, 125 C, 10 uA: 2.2 V peak.
+     - high
+     - ISRC and VBP preset, RUN after a delay; bias lines held off (doc/failures.md 44, 45).
+     - Rows ``startup_light``, its peak and ``startup_bias_at_run``; ``signoff/crossings.toml``.
+   * - Z1
+     - A 2 ns EN fall stopped the simulator
+     - ff_hot, 10 uA and 5 mA: 'timestep too small' at the fall with the power-down pulls at
+       L 0.45 and 0.5 um.
+     - medium
+     - MRSD and MRNU at L 4 um; the fall and a re-enable after 3 us ran through.
+     - One-off runs at tt, ss_cold, ff_hot and ff_hot_low (doc/failures.md 44); the disable
+       row is X4, not built.
+   * - Z2
+     - Start-up margin at ss_cold
+     - 5 mA: 9.04 us extracted against the 10 us row and the 8 us design aim.
+     - medium
+     - None in this change: the delay follows the bias current and is longest at ss_cold,
+       where the bias settles first (5 % off at RUN there).
+     - Row ``startup``; ``startup_aim`` in ``signoff/pending``.
+   * - Z3
+     - The plan's claims were worded beyond what was measured
+     - "Four times faster" with 1.32 times the gate area on ISRC; errors as voltage ratios;
+       schematic figures only.
+     - low
+     - The documents give three times the current and the rows' figures from the extracted
+       ``ea``.
+     - This table, doc/datasheet.md.

@@ -247,3 +247,36 @@ sections where a sigma is given); the others are `signoff sim` runs of the proje
     keep only 20 to 40 mV above their Vdsat, so the ea's gain falls at the lightest load. The
     trimmed output there stays within 0.44 % over 20 samples (CI). Not fixed: more ceiling headroom
     needs a larger minimum load (quiescent current) or a smaller load degeneration (offset).
+44. **Start-up overshoot at light load, fast and hot at low supply.** ff MOS, bcs passives,
+    2.7 V, 125 C, 10 uA: VOUT peaked at 2.2 V and came within 2 % 13 to 15 us after EN (1.14 V
+    over and 14.4 us in `startup_light`, extracted ea); 217 mV at ff_hot. Cause: RUN rose
+    0.4 us after EN, while ISRC (3.5 pF of sink gates, 1.15 uA) was at 0.44 V of 1.0 V and VBP
+    still sat near VIN, so MPC2 was off while MNC2 pulled GATE down. `startup` ran 240 Ohm alone,
+    which drains the excess within about 1 us. Fix: ISRC and ISNK held in power-down; while PRE
+    (not C and V) is high, copies add three times the current of the ISRC line and of the VBP
+    replica at about their own level; RUN follows PRE after CD. Overshoot 0 to 4.6 mV from no
+    load to 5 mA at the corners and crossings. On the way (schematic ea unless named): a drain
+    switch on the kick diode pulled ISRC 0.15 V down when it opened; a short-L kick source set
+    ISRC 3 % high; a PMOS pass left MNPBK's gate at 0.54 V; a cap on PG and a weaker start-up
+    injection slowed the bias without ending its 0.4 to 0.7 V overdrive of PG; an RC filter on
+    the comparator made the start-up branch oscillate at ss_cold; short power-down pulls stopped
+    the simulator at a 2 ns EN fall at ff_hot (found in review, L 4 um mends it).
+45. **Operating point lost with the start-up preset.** With the presets switched by RUN and RUNB
+    through the delay stage, every `op` of the macro failed Newton, gmin and source stepping and
+    fell back to a transient operating point (about 25 s more each): CI ran its trim rows at
+    about a quarter of the old rate and was stopped. Causes, found by taking parts out one at a
+    time at six corners: MP3K's gate switched onto PG with a pull-up to VIN beside it (PG saw VIN
+    through both switches while RUN and RUNB passed their middle); the lockout hysteresis on
+    RUNB, whose loop then ran through the slow delay node; the presets on RUN and RUNB; RPK left
+    floating between two off PMOS, and MP3K's gate on a diode without current (both only at
+    -40 C). Adding a capacitor anywhere could flip a marginal case either way. Fix: MP3K mirrors
+    its own diode fed from MN1's copy, MPKU holds its gate at VIN; MSH and the presets on PRE;
+    MPBRK's gate stays on VBP. Every op then converged at the six corners (schematic and
+    extracted ea). The price: the preset ends at PRE, before RUN, and at ff ISRC is still 14 %
+    over its final value when RUN rises (the bias cell's own start-up overdrive, decaying at the
+    1 x rate); with the preset until RUN it was 4.8 %. The delay capacitor was tried at 63 and
+    84 fF: 63 fF left ISRC 8.5 % high at RUN at ff_hot with the first cut; 84 fF is kept. The
+    start-up at ss_cold, 5 mA, rose from 5.2 to 9.04 us: the old figure was sped up by the
+    lagging VBP, and the ramp is now slew-limited at I_tail/CC with the GATE swing (about
+    0.2 V/us). The delay follows the bias current, so it is longest at ss_cold, where the bias
+    settles first.
