@@ -42,11 +42,11 @@ Vforce VOUT 0 dc 1.2 ac 1
 """
 
 # The divider's place is taken by an ideal beta (BETA) so that ea's offset is measured apart from
-# the divider's ratio; the divider's current stays as a conductance GDIV on VOUT. With OPEN at 1
-# the feedback comes from VOUT through Lopen and Copen, which pass DC alone: an ac run at 0.1 mHz
-# then sees the loop open (attenuated by 4e14) and gives its DC gain. A tf of the closed loop
-# could not: at 120 dB its result was off by 1.5e-5, more than 1 / (A beta), in some mismatch
-# samples.
+# the divider's ratio; the divider's current stays as a conductance GDIV on VOUT. The DC gain is
+# read from an ac run at 0.1 mHz with the loop closed and INJ driven: -VOUT / (INP - INN) is ea's
+# gain whether the loop is open or not, and a closed loop keeps a transient operating point (the
+# fallback where Newton fails) on the regulating state. A tf of the closed loop could not give
+# it: at 120 dB its result was off by 1.5e-5, more than 1 / (A beta), in some mismatch samples.
 FIXTURE = """* model bench: ea with its bias, pass and soft-start (written by benches/model_bench.py)
 {common}
 Ben en_s 0 V=v(VDDC)
@@ -60,10 +60,7 @@ Xea VIN 0 INP SS GATE VOUT ISNK ISRC PRE PREB ea
 Xpass VIN 0 GATE VOUT RUN pass
 Xcout VOUT 0 cout
 Vbeta BETA 0 0.5
-Vopen OPEN 0 0
-Lopen VOUT VDC 1e18
-Copen VDC 0 1e3
-Bfb INP INJ V=v(BETA)*(v(OPEN)*v(VDC) + (1-v(OPEN))*v(VOUT))
+Bfb INP INJ V=v(BETA)*v(VOUT)
 Vinj INJ 0 dc 0 ac 1
 Vgdiv GDIV 0 0
 Vctl CTL 0 1
@@ -89,11 +86,11 @@ Bload VOUT 0 I={load}*tanh(v(VOUT)/0.05)
 ANSWER = re.compile(r"^\s*([\w().#]+?)(?:\[(\d+)\])?\s*=\s*(\S+)\s*$")
 
 
-def read_print(lines, command):
-    """{(name, point): value} from the lines of one `print`; any other line but its echo is an error."""
+def read_print(lines):
+    """{(name, point): value} from the lines that one `print` wrote; any other line is an error."""
     found = {}
     for line in lines:
-        if not line.strip() or re.fullmatch(r"ngspice \d+ -> (" + re.escape(command) + r"|echo @@done\d+@@)", line.strip()):
+        if not line.strip():
             continue
         match = ANSWER.match(line)
         if not match:
@@ -111,10 +108,20 @@ def read_print(lines, command):
 
 
 def ask(spice, names, points=(None,)):
-    """Values of names at sweep points (None: an operating point), each required once."""
+    """Values of names at sweep points (None: an operating point), each required once.
+
+    The print goes to a file: on the terminal ngspice echoes each command, and how it draws a
+    long one depends on TERM."""
     wanted = [f"{name}[{point}]" if point is not None else name for point in points for name in names]
-    command = "print " + " ".join(wanted)
-    found = read_print(spice.send([command]), command)
+    path = os.path.join(spice.folder, "model_print.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    spice.send(["set numdgt=10", "print " + " ".join(wanted) + " > model_print.txt"])
+    try:
+        with open(path) as text:
+            found = read_print(text.read().splitlines())
+    except FileNotFoundError:
+        raise RuntimeError("ngspice wrote no print file") from None
     missing = [(name, point) for point in points for name in names if (name.lower(), point) not in found]
     if missing or len(found) != len(wanted):
         raise RuntimeError(f"ngspice printed no {missing or 'matching set'}")
@@ -186,11 +193,11 @@ def fixture_run(spice, corner, folder, beta, rdiv):
     vos = {load: values[("v(inp)", point)] - values[("v(ss)", point)] for load, point in LOADS.items()}
     vout = {load: values[("v(vout)", point)] for load, point in LOADS.items()}
 
-    # Open-loop gain -VOUT / (INP - INN) at 0.1 mHz, loop opened by OPEN. Up to 150 dB (a
+    # Gain -VOUT / (INP - INN) at 0.1 mHz, driven by INJ in the closed loop. Up to 150 dB (a
     # mismatch sample) its dominant pole comes near 0.1 mHz: the DC gain is |A|^2 / Re(A), exact
     # for one pole. Some mismatch samples at 1 mA give it negative (model.loop_gain).
     gain = {}
-    spice.send(["alter vopen dc=1", "alter vref acmag=0", "alter vin acmag=0"])
+    spice.send(["alter vref acmag=0", "alter vin acmag=0"])
     for load, point in LOADS.items():
         spice.send([f"alter vctl dc={point / 10}", "ac lin 1 0.1m 0.1m", "let ratio = v(vout)/(v(inp)-v(ss))",
                     "let gain_re = -real(ratio)", "let gain_im = -imag(ratio)"])
@@ -198,26 +205,28 @@ def fixture_run(spice, corner, folder, beta, rdiv):
         spice.send(["destroy all"])
         real, quadrature = values[("gain_re", None)], values[("gain_im", None)]
         if not abs(quadrature) < abs(real):
-            raise RuntimeError(f"ea bench, {load}: open-loop gain {real:.6g} {quadrature:+.6g}j at 0.1 mHz is no DC gain")
+            raise RuntimeError(f"ea bench, {load}: gain {real:.6g} {quadrature:+.6g}j at 0.1 mHz is no DC gain")
         gain[load] = model.loop_gain((real * real + quadrature * quadrature) / real, beta[16])
-    spice.send(["alter vopen dc=0", "alter vref acmag=1", "alter vin acmag=1"])
+    spice.send(["alter vref acmag=1", "alter vin acmag=1"])
 
+    # Swept down from the top of the range: each point starts from its neighbour (a fresh
+    # operating point at 2.7 V fails Newton, gmin and source stepping with ea extracted).
     low, high = LINE
     last = round((high - low) / 0.1)
-    spice.send([f"alter vbeta dc={beta[16]:.9f}", "alter vctl dc=1", f"dc vin {low} {high} 0.1"])
+    spice.send([f"alter vbeta dc={beta[16]:.9f}", "alter vctl dc=1", f"dc vin {high} {low} -0.1"])
     values = ask(spice, ["v(inp)", "v(ss)", "v(vin)", "v(enh)", "v(run)", "v(tsense)"], [0, last])
     wanted = {("v(tsense)", point): corner["temp"] for point in (0, last)}
-    wanted.update({("v(vin)", 0): low, ("v(vin)", last): high})
+    wanted.update({("v(vin)", 0): high, ("v(vin)", last): low})
     check(values, wanted, corner["vin"], "ea bench, line")
-    for point, volts in ((0, low), (last, high)):
+    for point, volts in ((0, high), (last, low)):
         check(values, {("v(enh)", point): True, ("v(run)", point): True}, volts, "ea bench, line")
     error = {point: values[("v(inp)", point)] - values[("v(ss)", point)] for point in (0, last)}
-    line = (error[last] - error[0]) / (high - low)
+    line = (error[0] - error[last]) / (high - low)
     spice.send(["destroy all"])
 
     path = os.path.join(folder, "ea_noise.txt")
     spice.send(["reset", f"alter vin dc={corner['vin']}", f"alter vbeta dc={beta[16]:.9f}", f"alter vgdiv dc={1 / rdiv:.6e}",
-                "alter vopen dc=0", "alter vctl dc=1",
+                "alter vctl dc=1",
                 f"noise v(vout) vref {NOISE}", "setplot noise1", f"wrdata {path} inoise_spectrum", "destroy all"])
     return vos, vout, gain, line, spectrum(path)
 

@@ -66,6 +66,7 @@ class Spice:
 
     def __init__(self, deck, log, folder):
         self.log = open(log, "w")
+        self.folder = folder
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck], stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
                                         cwd=folder)

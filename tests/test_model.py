@@ -144,24 +144,23 @@ def test_noise_points_must_match():
 
 # BENCH: READING NGSPICE
 
-def test_reads_a_print_with_its_echo():
-    command = "print v(fb)[10] i(vforce)"
-    lines = [f"ngspice 10012 -> {command}", "v(fb)[10] = 5.9979024070e-01", "i(vforce) = -5.710673413e-06",
-             "", "ngspice 10013 -> echo @@done4@@"]
-    assert bench.read_print(lines, command) == {("v(fb)", 10): pytest.approx(0.59979024070),
-                                                ("i(vforce)", None): pytest.approx(-5.710673413e-06)}
+def test_reads_a_print():
+    lines = ["v(fb)[10] = 5.9979024070e-01", "i(vforce) = -5.710673413e-06", ""]
+    assert bench.read_print(lines) == {("v(fb)", 10): pytest.approx(0.59979024070),
+                                       ("i(vforce)", None): pytest.approx(-5.710673413e-06)}
 
 
 @pytest.mark.parametrize("lines, match", [
     (["v(fb) = 0.6", "Warning: something"], "unparsed"),
     (["v(fb) = 0.6", "ngspice 10 -> print v(gate)"], "unparsed"),
+    (["ngspice 1652 ->"], "unparsed"),
     (["v(fb) = 0.6", "v(fb) = 0.7"], "twice"),
     (["v(fb) = 0.6x"], "no number"),
     (["v(fb) = nan"], "not finite"),
 ])
 def test_garbled_print_fails(lines, match):
     with pytest.raises(RuntimeError, match=match):
-        bench.read_print(lines, "print v(fb)")
+        bench.read_print(lines)
 
 
 def test_levels_and_conditions_are_checked():
