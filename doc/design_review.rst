@@ -163,7 +163,7 @@ that a row relies on; *low* is a documentation or method fault.
      - Phase margin thin before layout
      - 49.9 deg at ss_cold on the schematic against 45 deg required extracted.
      - high
-     - Reworked ``ea``: 54.4 deg at ff_hot (10 uA, FB break), 54.6 deg at ss_cold (5 mA, GATE break) and 58.1 deg at tt with the drawn ea extracted; 57.0 to 59.7 deg at the four crossings. The aim of 55 deg is missed by 0.6 deg (pending, key ``phase_margin_aim``).
+     - Reworked ``ea`` with the start-up preset: 53.7 deg at ff_hot (10 uA, FB break), 54.8 deg at ss_cold and 58.4 deg at tt with the drawn ea extracted; 53.7 to 59.6 deg at the five crossings. The aim of 55 deg is missed by 1.3 deg (pending, key ``phase_margin_aim``).
      - ``loop`` on the schematic, then on the extracted ``ea``; own row ``loop_mc_pm``.
    * - V6
      - Slow settling tail after a load step
@@ -184,7 +184,7 @@ that a row relies on; *low* is a documentation or method fault.
      - 39.80 dB in sample 14 of 20: the share lifted X2 and left 0.17 V across MNC2.
      - high
      - No share; VBN from a self-cascode replica of the sinks with their degeneration.
-       59.4 to 70.6 dB over 20 samples there.
+       58.2 to 67.1 dB over 20 samples there.
      - Row ``psrr_ss_hot_bcs`` in ``signoff/crossings.toml`` (20 samples).
    * - W2
      - The ISENSE share closed a loop whose DC gain mismatch could make positive
@@ -193,7 +193,7 @@ that a row relies on; *low* is a documentation or method fault.
      - The share is gone: no current of ``ea`` depends on the pass current, and the sense
        PMOS and the ISENSE port were removed. No share-loop bench is needed.
      - Own rows ``loop_mc_dc_gain`` and ``loop_mc_pm`` (bench ``loop_mc``: FB break, code 16,
-       1 mA and 5 mA, from 0.01 Hz, 20 samples at tt). Every sample has a positive DC gain (least 1.17e5) and 78.5 to 80.4 deg of margin.
+       1 mA and 5 mA, from 0.01 Hz, 20 samples at tt). Every sample has a positive DC gain (least 1.11e5) and 78.4 to 80.4 deg of margin.
    * - W3
      - The model is an identity at nominal and compares different parts under mismatch
      - model_agreement 0.0014 mV compares two near-identical closed loops.
@@ -205,7 +205,7 @@ that a row relies on; *low* is a documentation or method fault.
      - Up to 0.869 % after trim: MPC2 at 0.146 V.
      - high
      - Loads and cascodes near weak inversion, a VBP replica at the loads' density, and the
-       minimum load in ``pass``. 0.15 to 0.44 % over 20 samples there.
+       minimum load in ``pass``. 0.17 to 0.37 % over 20 samples there.
      - Row ``vout_trimmed_ff_hot_wcs`` in ``signoff/crossings.toml`` (20 samples).
    * - W5
      - Ground current at load 20 times its plan

@@ -271,12 +271,28 @@ sections where a sigma is given); the others are `signoff sim` runs of the proje
     floating between two off PMOS, and MP3K's gate on a diode without current (both only at
     -40 C). Adding a capacitor anywhere could flip a marginal case either way. Fix: MP3K mirrors
     its own diode fed from MN1's copy, MPKU holds its gate at VIN; MSH and the presets on PRE;
-    MPBRK's gate stays on VBP. Every op then converged at the six corners (schematic and
-    extracted ea). The price: the preset ends at PRE, before RUN, and at ff ISRC is still 14 %
-    over its final value when RUN rises (the bias cell's own start-up overdrive, decaying at the
-    1 x rate); with the preset until RUN it was 4.8 %. The delay capacitor was tried at 63 and
+    MPBRK's gate stays on VBP. Every op of the start-up benches then converged at the six
+    corners (schematic and extracted ea), but a fresh op of the enabled macro at VIN 2.7 V with
+    ea extracted still fails Newton and gmin stepping in some conditions (tt, 27 C at 100 uA;
+    ss_cold at 1 mA) and falls back to the transient one; with ea as a schematic, or with the
+    node shunts at 1e30, the same points converge, and taking single devices out flips them
+    either way, so no one node was found. The price: the preset ends at PRE, before RUN, and the lines then move at
+    their own rate: when RUN rises, ISRC is 14 % below and VBP 9 % above their final values at
+    ff_hot, and 19 % below and 25 % above at ff MOS, bcs, 2.7 V, 125 C (extracted ea), against
+    4.8 % with the preset until RUN. The start-up overshoot stays below 7 mV there. The delay capacitor was tried at 63 and
     84 fF: 63 fF left ISRC 8.5 % high at RUN at ff_hot with the first cut; 84 fF is kept. The
     start-up at ss_cold, 5 mA, rose from 5.2 to 9.04 us: the old figure was sped up by the
     lagging VBP, and the ramp is now slew-limited at I_tail/CC with the GATE swing (about
     0.2 V/us). The delay follows the bias current, so it is longest at ss_cold, where the bias
     settles first.
+46. **Model rows lost to the terminal and to an open loop.** CI's model rows failed with
+    'unparsed line ngspice 1652 ->': with TERM=dumb ngspice draws a long echoed command over
+    two lines, and the bench read its prints from that echo. Once read, the fixture at ss_cold
+    gave a gain of 8.8e-7 at 1 mA: the operating point of its ac run fell back to a transient
+    one (failure 45), and with the loop opened at DC by a 1e18 H inductor that transient settled
+    with ea saturated. The line sweep from 2.7 V failed outright at tt. Fix: prints go to a file
+    in the run folder; the gain is read as -VOUT / (INP - INN) with the loop closed and INJ
+    driven (the same 14664, 3.669e5, 5.2549e5 at tt); the line is swept from 3.6 V down.
+    model_agreement 0.0014 to 0.06 mV at the three corners (CI at d0dec90, extracted ea). The
+    0.06 mV is at ss_cold, codes 0 and 31, the two macro sweeps whose first point fell back to
+    the transient operating point; code 16, found by Newton, agrees within 1 uV. Not traced.
