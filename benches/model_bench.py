@@ -83,6 +83,7 @@ Bload VOUT 0 I={load}*tanh(v(VOUT)/0.05)
 .end
 """
 
+PRINT_FILE = "model_print.txt"            # in the run folder, ngspice's working directory
 ANSWER = re.compile(r"^\s*([\w().#]+?)(?:\[(\d+)\])?\s*=\s*(\S+)\s*$")
 
 
@@ -113,10 +114,10 @@ def ask(spice, names, points=(None,)):
     The print goes to a file: on the terminal ngspice echoes each command, and how it draws a
     long one depends on TERM."""
     wanted = [f"{name}[{point}]" if point is not None else name for point in points for name in names]
-    path = os.path.join(spice.folder, "model_print.txt")
+    path = os.path.join(spice.folder, PRINT_FILE)
     if os.path.exists(path):
         os.remove(path)
-    spice.send(["set numdgt=10", "print " + " ".join(wanted) + " > model_print.txt"])
+    spice.send(["print " + " ".join(wanted) + f" > {PRINT_FILE}"])
     try:
         with open(path) as text:
             found = read_print(text.read().splitlines())
@@ -266,6 +267,7 @@ def run(name, text, folder, job):
         out.write(text)
     spice = Spice(deck, os.path.join(folder, f"model_{name}_ngspice.log"), folder)
     try:
+        spice.send(["set numdgt=10"])       # digits of every print
         return job(spice)
     finally:
         spice.close()

@@ -163,6 +163,42 @@ def test_garbled_print_fails(lines, match):
         bench.read_print(lines)
 
 
+class FakeSpice:
+    """Stands in for ngspice: each send writes the given text to the print file, or nothing."""
+
+    def __init__(self, folder, text):
+        self.folder, self.text, self.sent = str(folder), text, []
+
+    def send(self, commands):
+        self.sent += commands
+        if self.text is not None:
+            with open(os.path.join(self.folder, bench.PRINT_FILE), "w") as out:
+                out.write(self.text)
+        return []
+
+
+def test_ask_reads_the_print_file(tmp_path):
+    spice = FakeSpice(tmp_path, "v(fb)[0] = 0.5\nv(fb)[2] = 0.7\n")
+    assert bench.ask(spice, ["v(fb)"], [0, 2]) == {("v(fb)", 0): 0.5, ("v(fb)", 2): 0.7}
+    assert spice.sent == [f"print v(fb)[0] v(fb)[2] > {bench.PRINT_FILE}"]
+
+
+def test_ask_fails_without_a_print_file(tmp_path):
+    with pytest.raises(RuntimeError, match="no print file"):
+        bench.ask(FakeSpice(tmp_path, None), ["v(fb)"])
+
+
+def test_ask_never_reads_a_stale_print_file(tmp_path):
+    (tmp_path / bench.PRINT_FILE).write_text("v(fb) = 0.6\n")
+    with pytest.raises(RuntimeError, match="no print file"):
+        bench.ask(FakeSpice(tmp_path, None), ["v(fb)"])
+
+
+def test_ask_fails_on_a_missing_value(tmp_path):
+    with pytest.raises(RuntimeError, match="printed no"):
+        bench.ask(FakeSpice(tmp_path, "v(fb) = 0.6\n"), ["v(fb)", "v(gate)"])
+
+
 def test_levels_and_conditions_are_checked():
     values = {("v(run)", 0): 3.29, ("v(runb)", 0): 1e-9, ("v(vin)", 0): 3.3}
     bench.check(values, {("v(run)", 0): True, ("v(runb)", 0): False, ("v(vin)", 0): 3.3}, 3.3, "here")
