@@ -255,7 +255,8 @@ sections where a sigma is given); the others are `signoff sim` runs of the proje
     which drains the excess within about 1 us. Fix: ISRC and ISNK held in power-down; while PRE
     (not C and V) is high, copies add three times the current of the ISRC line and of the VBP
     replica at about their own level; RUN follows PRE after CD. Overshoot 0 to 4.6 mV from no
-    load to 5 mA at the corners and crossings. On the way (schematic ea unless named): a drain
+    load to 5 mA at the corners, up to 5.2 mV at the crossings (ff_hot_low, 10 uA; 4.0 to
+    5.9 mV over 5 mismatch samples there in CI). On the way (schematic ea unless named): a drain
     switch on the kick diode pulled ISRC 0.15 V down when it opened; a short-L kick source set
     ISRC 3 % high; a PMOS pass left MNPBK's gate at 0.54 V; a cap on PG and a weaker start-up
     injection slowed the bias without ending its 0.4 to 0.7 V overdrive of PG; an RC filter on
