@@ -4,16 +4,17 @@ Design review table
 Each fault found in the design review of the plan (R1 to R11), in its second reading of the
 plan (S1, S2), in the review of the first cut (V1 to V7), in the review of the built macro
 (W1 to W7), in the review of the plan's changes after it (P1 to P5), in the review of the
-bias plan for the reworked ``ea`` (Q1 to Q9), the start-up fault of the review of the
-fixed-bias macro (X1) and the review of the start-up sequencing that mends it (Z1 to Z3), with
-its failing case, its severity, the fix or
-the reason for none, and the test or run that covers it. Rows are in
+bias plan for the reworked ``ea`` (Q1 to Q9), in the review of the fixed-bias macro (X1 to
+X5), in the review of the plan's dynamics changes (Y1 to Y5) and in the review of the start-up
+sequencing that mends X1 (Z1 to Z3), with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Rows are in
 ``signoff/begin_rail.toml`` (own rows) and the locked ``signoff/begin_rail.limits.toml``;
 benches are in ``benches/``. Every figure is a schematic simulation (transistors with
 junction areas and estimated wire loads) unless it says otherwise, from ``signoff run
 signoff/begin_rail.toml`` in the ``.ci/run`` named in the README, or from the run it names.
-The other faults of the fixed-bias review and of the review of the dynamics plan (X2 to X5,
-Y1 to Y5) are not built and stand in ``signoff/pending``.
+X2 to X5 and Y1 to Y5 are not built: no test covers them yet, and each stands in
+``signoff/pending`` under the key its row names. Their failing cases are the reviewers'
+figures, from the macro before the start-up preset.
 
 Severity: *high* breaks a binding row or the function; *medium* eats a budget or a margin
 that a row relies on; *low* is a documentation or method fault.
@@ -347,3 +348,59 @@ that a row relies on; *low* is a documentation or method fault.
      - The documents give three times the current and the rows' figures from the extracted
        ``ea``.
      - This table, doc/datasheet.md.
+   * - X2
+     - Every fast figure is worse with the fixed bias
+     - 100 ns edges: step undershoot 265 mV at ff_hot; line step 2.7 to 3.6 V in 1 us
+       58.8 mV at tt; PSRR at 100 kHz 27.3 dB at ss, 2.7 V, 125 C.
+     - medium
+     - Not built: the transient boost on GATE (Y1 to Y5 bound it).
+     - None yet; pending key ``boost``.
+   * - X3
+     - Phase margin below 45 deg with extra capacitance on VOUT
+     - ff_hot, no external load, 300 pF beside the 600 pF: 43.9 deg.
+     - high
+     - Not built: a stated largest extra capacitance and its own loop row.
+     - None yet; pending key ``load_capacitance``.
+   * - X4
+     - No bench simulates a disable, and a 2 ns EN fall stopped the simulator
+     - ff_hot: 'timestep too small' at the first 2 ns fall.
+     - medium
+     - The stop is mended (Z1); the disable bench at every corner as a row is not built.
+     - One-off runs at tt, ss_cold, ff_hot and ff_hot_low (doc/failures.md 44); pending key
+       ``disable``.
+   * - X5
+     - Below the supply range the macro gives no sign
+     - ss, 125 C: VOUT 0.09 V at VIN 2.1 V with RUN high.
+     - medium
+     - Not built: power-good and the stated lockout behaviour below 2.7 V.
+     - None yet; pending key ``pgood``.
+   * - Y1
+     - A boost that meets a 36 mV line step also fires on every soft-start ramp
+     - tt, 5 mA: VOUT reaches 1.18 V only after 28 to 68 us.
+     - high
+     - Not built (the boost, X2).
+     - None yet; pending key ``boost``.
+   * - Y2
+     - A release that pulls GATE to the ceiling leaves a dip after it
+     - ss_cold, 5 mA to 100 uA, 1 us edges: 70 to 90 mV dip.
+     - high
+     - Not built (the boost, X2).
+     - None yet; pending key ``boost``.
+   * - Y3
+     - The boost's coupled nodes are not at rest when RUN rises
+     - Re-enable after a disable at 5 mA: VOUT to 1.3 to 1.6 V.
+     - high
+     - Not built (the boost, X2).
+     - None yet; pending key ``boost``.
+   * - Y4
+     - Nothing bounds the boost's idle current into GATE
+     - 48 nA into GATE moves VOUT by 12 mV, the whole 1 % row.
+     - high
+     - Not built (the boost, X2).
+     - None yet; pending key ``boost``.
+   * - Y5
+     - The extra-capacitance target has no room for the boost
+     - ff_hot, 10 uA, 300 pF: about 44.7 deg with code 0 and the boost's wiring.
+     - medium
+     - Not built (X3 and the boost).
+     - None yet; pending keys ``load_capacitance`` and ``boost``.
